@@ -6,7 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-USAGE = "usage: python3 -m postherm.blocks BENCH [CORNER ...] [NAME=VALUE ...]"
+USAGE = ("usage: python3 -m postherm.blocks BENCH [CORNER ...] [NAME=VALUE ...]\n"
+         "(runs under $BLOCKS_OUT, default build/blocks)")
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -37,8 +38,10 @@ def kit_folder():
     return folder
 
 
-def corner_header(name):
-    mos, res, cap, temperature, vdd = CORNERS[name]
+def corner_header(name, temperature=None, vdd=None):
+    mos, res, cap, corner_temperature, corner_vdd = CORNERS[name]
+    temperature = corner_temperature if temperature is None else temperature
+    vdd = corner_vdd if vdd is None else vdd
     models = kit_folder() / "models"
     return "\n".join([
         f"* corner {name}",
@@ -56,16 +59,24 @@ def run(bench, corner, settings=None):
     if not deck.is_file():
         raise SystemExit(f"no block bench {deck}")
     suffix = "".join(f"_{name}_{value}" for name, value in (settings or {}).items())
-    folder = ROOT / "build" / "blocks" / bench / (corner + suffix)
+    folder = Path(os.environ.get("BLOCKS_OUT", ROOT / "build" / "blocks")) / bench / (corner + suffix)
     folder.mkdir(parents=True, exist_ok=True)
 
     # run folder: models, corner and the deck with project paths made absolute
     osdi = kit_folder() / "osdi"
     (folder / ".spiceinit").write_text(
         "set num_threads=1\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
-    (folder / "corner.spice").write_text(corner_header(corner))
+    # supply and temperature move the corner itself; other settings are deck parameters
+    settings = dict(settings or {})
+    temperature, vdd = settings.pop("temp", None), settings.pop("vdd", None)
+    (folder / "corner.spice").write_text(corner_header(corner, temperature, vdd))
     text = deck.read_text().replace(".include cells/", f".include {ROOT}/cells/")
-    for name, value in (settings or {}).items():
+
+    # A deck written for signoff has no corner include, so add one below its title line.
+    if not re.search(r"^\.include corner\.spice$", text, flags=re.M):
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.include corner.spice\n{rest}"
+    for name, value in settings.items():
         text, count = re.subn(rf"^(\.param\b.*\b{name}=)\S+", rf"\g<1>{value}", text, flags=re.M)
         if count != 1:
             raise SystemExit(f"{bench} has no single .param {name} to set")

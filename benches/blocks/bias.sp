@@ -1,6 +1,4 @@
 * bias reference bench
-* corner header
-.include corner.spice
 .include cells/bias.spice
 .param tramp=1u
 .options gmin=1e-14 reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500

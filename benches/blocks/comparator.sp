@@ -1,6 +1,4 @@
 * comparator bench
-* corner header
-.include corner.spice
 .include cells/comparator.spice
 
 * supply

@@ -1,6 +1,4 @@
 * calibration logic co-simulation bench
-* corner header
-.include corner.spice
 .include cells/comparator.spice
 
 * line driver

@@ -1,7 +1,5 @@
 * amplifier loop bench
 * post: stability
-* corner header
-.include corner.spice
 
 .include cells/ota.spice
 .include cells/cmfb.spice

@@ -1,6 +1,4 @@
 * sensing core bench
-* corner header
-.include corner.spice
 .include cells/sense_core.spice
 * KLU, because the default solver misses some of these operating points at reltol 1e-6, and
 * ngspice then silently keeps an unsettled transient one for the floating VG node

@@ -1,6 +1,4 @@
 * trim DAC bench
-* corner header
-.include corner.spice
 .include cells/trim_dac.spice
 
 * supply and bias
