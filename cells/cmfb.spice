@@ -17,8 +17,8 @@ XCSN OUTN CMS cap_cmim w=18.3e-6 l=18.3e-6   ; 0.5 pF, bypasses the averaging re
 XMT CTAIL PBIAS VDD VDD sg13_lv_pmos w=4u l=4u ng=4   ; four bias units, 80 nA
 XM1 CMFB CMS CTAIL CTAIL sg13_lv_pmos w=10u l=2u ng=2   ; wide for low VSG at 0.75 V
 XM2 CREF VREF CTAIL CTAIL sg13_lv_pmos w=10u l=2u ng=2   ; wide for low VSG at 0.75 V
-XM3 CMFB CMFB VSS VSS sg13_lv_nmos w=2u l=4u ng=2   ; mirrored one to one into the loads
-XM4 CREF CREF VSS VSS sg13_lv_nmos w=2u l=4u ng=2   ; balances the pair drains
+XM3 CMFB CMFB VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1   ; mirrored one to one into the loads
+XM4 CREF CREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1   ; balances the pair drains
 
 * wire-load estimates
 CWCMS CMS VSS 2f

@@ -1,50 +1,83 @@
-"""Type out cells/trim_dac.spice: 31 unit cells, and one half cell on a shared MOS current divider."""
+"""Type out cells/trim_dac.spice: 31 unit cells and a half cell on one PMOS current divider."""
 import sys
 
-units = 31
-lines = ["* trim current DAC", "* typed out by cells/make_trim_dac.py", ""]
-ports = ["VDD", "VSS"] + [f"T{i}" for i in range(units)] + ["HALF", "S1P", "S1N", "NBIAS"]
-lines.append(".subckt trim_dac " + " ".join(ports[:12]))
-for start in range(12, len(ports), 12):
-    lines.append("+ " + " ".join(ports[start:start + 12]))
-lines.append("")
-lines.append("* divider foot")
-lines.append("XMFOOT SPLIT NBIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; one unit, sets the divider total")
-lines.append("")
-lines.append("* foot trim, an eighth of a unit")
-lines.append("* Eight units in series beside the foot raise the total by about 12 %, so the span")
-lines.append("* still reaches 8 mV at 0 C where the PTAT bias is lowest.")
-for k in range(8):
-    top = "SPLIT" if k == 0 else f"FT{k}"
-    bottom = "VSS" if k == 7 else f"FT{k + 1}"
-    lines.append(f"XMFT{k} {top} NBIAS {bottom} VSS sg13_lv_nmos w=1u l=4u ng=1 ; unit in a stack of eight")
-lines.append("")
-for i in range(units):
-    lines.append(f"* cell {i}")
-    lines.append(f"XMU{i} D{i} NBIAS SPLIT VSS sg13_lv_nmos w=1u l=4u ng=1 ; unit, 4 um2 for 6 % current match")
-    lines.append(f"XMP{i} D{i} T{i} S1P VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; small switch, low charge and leakage")
-    lines.append(f"XMN{i} D{i} TB{i} S1N VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; matches the S1P switch")
-    lines.append(f"XIP{i} TB{i} T{i} VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ; minimum driver, long L cuts PMOS leakage")
-    lines.append(f"XIN{i} TB{i} T{i} VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum L leaks least in this kit")
+UNITS = 31
+PUNIT = "sg13_lv_pmos w=1u l=4u ng=1"
+NUNIT = "sg13_lv_nmos w=0.5u l=8u ng=1"
+SWITCH = "sg13_lv_nmos w=0.3u l=0.5u ng=1"
+DRIVER_P = "sg13_lv_pmos w=0.15u l=0.5u ng=1"
+DRIVER_N = "sg13_lv_nmos w=0.15u l=0.13u ng=1"
+
+
+def main(path):
+    ports = ["VDD", "VSS"] + [f"T{i}" for i in range(UNITS)] + ["HALF", "S1P", "S1N", "NBIAS"]
+    lines = ["* trim current DAC", "* typed out by cells/make_trim_dac.py", ""]
+    lines.append(".subckt trim_dac " + " ".join(ports[:12]))
+    for start in range(12, len(ports), 12):
+        lines.append("+ " + " ".join(ports[start:start + 12]))
     lines.append("")
-lines.append("* half cell")
-lines.append("XMH1 DH NBIAS HMID VSS sg13_lv_nmos w=1u l=4u ng=1 ; two units in series give half a unit")
-lines.append("XMH2 HMID NBIAS SPLIT VSS sg13_lv_nmos w=1u l=4u ng=1 ; second half of the series pair")
-lines.append("XMHP DH HALF S1P VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; same switch as a unit cell")
-lines.append("XMHN DH HALFB S1N VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; matches the S1P switch")
-lines.append("XIHP HALFB HALF VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ; minimum driver, long L cuts PMOS leakage")
-lines.append("XIHN HALFB HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum L leaks least in this kit")
-lines.append("")
-lines.append("* wire-load estimates")
-lines.append("CWSPLIT SPLIT VSS 20f")
-for k in range(1, 8):
-    lines.append(f"CWFT{k} FT{k} VSS 0.5f")
-for i in range(units):
-    lines.append(f"CWD{i} D{i} VSS 1f")
-    lines.append(f"CWTB{i} TB{i} VSS 1f")
-lines.append("CWDH DH VSS 1f")
-lines.append("CWHMID HMID VSS 1f")
-lines.append("CWHALFB HALFB VSS 1f")
-lines.append("")
-lines.append(".ends trim_dac")
-open(sys.argv[1], "w").write("\n".join(lines) + "\n")
+
+    # local PMOS reference
+    lines += [
+        "* PMOS reference",
+        "* A quarter of the NBIAS unit current feeds a PMOS diode, so the divider sources current",
+        "* from VDD and its cells keep 0.3 V or more of VSD above the first-stage nodes.",
+        f"XMR0 PREF NBIAS MRN1 VSS {NUNIT} ; four NBIAS units in series, a quarter of a unit",
+        f"XMR1 MRN1 NBIAS MRN2 VSS {NUNIT} ; below saturation by design, as the two below",
+        f"XMR2 MRN2 NBIAS MRN3 VSS {NUNIT}",
+        f"XMR3 MRN3 NBIAS VSS VSS {NUNIT}",
+        f"XMPD PREF PREF VDD VDD {PUNIT} ; PMOS diode, one bias unit",
+        "",
+    ]
+
+    # divider foot
+    lines += [
+        "* divider foot",
+        "* The foot and the cells form one composite device on PREF, so the total follows the",
+        "* PMOS diode. The foot runs below saturation by design.",
+        "XMFOOT SPLIT PREF VDD VDD sg13_lv_pmos w=3u l=4u ng=3 ; three units",
+        f"XMFT0 SPLIT PREF FT1 VDD {PUNIT} ; a third of a unit beside them sets 3 times the diode",
+        f"XMFT1 FT1 PREF FT2 VDD {PUNIT}",
+        f"XMFT2 FT2 PREF VDD VDD {PUNIT}",
+        "",
+    ]
+
+    # unit cells
+    for i in range(UNITS):
+        lines += [
+            f"* cell {i}",
+            f"XMU{i} D{i} PREF SPLIT VDD {PUNIT} ; one bias unit, 4 um2 for 6 % current match",
+            f"XMN{i} D{i} T{i} S1N VSS {SWITCH} ; into S1N when T{i} is high, same sign as a sink on S1P",
+            f"XMP{i} D{i} TB{i} S1P VSS {SWITCH} ; matches the S1N switch",
+            f"XIP{i} TB{i} T{i} VDD VDD {DRIVER_P} ; minimum driver, long L cuts PMOS leakage",
+            f"XIN{i} TB{i} T{i} VSS VSS {DRIVER_N} ; minimum L leaks least in this kit",
+            "",
+        ]
+
+    # half cell
+    lines += [
+        "* half cell",
+        f"XMH0 DH PREF HMID VDD {PUNIT} ; two units in series give half a cell",
+        f"XMH1 HMID PREF SPLIT VDD {PUNIT} ; upper unit, below saturation by design",
+        f"XMHN DH HALF S1N VSS {SWITCH} ; same switch as a unit cell",
+        f"XMHP DH HALFB S1P VSS {SWITCH} ; matches the S1N switch",
+        f"XIHP HALFB HALF VDD VDD {DRIVER_P} ; minimum driver, long L cuts PMOS leakage",
+        f"XIHN HALFB HALF VSS VSS {DRIVER_N} ; minimum L leaks least in this kit",
+        "",
+    ]
+
+    # wire-load estimates
+    lines += ["* wire-load estimates", "CWSPLIT SPLIT VSS 20f", "CWPREF PREF VSS 5f"]
+    lines += [f"CWMRN{k} MRN{k} VSS 0.5f" for k in range(1, 4)]
+    lines += [f"CWFT{k} FT{k} VSS 0.5f" for k in range(1, 3)]
+    for i in range(UNITS):
+        lines += [f"CWD{i} D{i} VSS 1f", f"CWTB{i} TB{i} VSS 1f"]
+    lines += ["CWDH DH VSS 1f", "CWHMID HMID VSS 1f", "CWHALFB HALFB VSS 1f", "", ".ends trim_dac"]
+
+    with open(path, "w") as output:
+        output.write("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

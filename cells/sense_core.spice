@@ -1,57 +1,64 @@
 * sensing core
 .subckt sense_core VDD VSS PRESET VSENSE
 
-* preset complement
+* preset complements
+* PRESETC falls one inverter after PRESETB rises, so the compensating device acts only once
+* the preset switch is off.
 XMIP PRESETB PRESET VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1   ; long L keeps the off leakage low at 70 C
-XMIN PRESETB PRESET VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1   ; long L keeps the off leakage low at 70 C
+XMIN PRESETB PRESET VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+XMCP PRESETC PRESETB VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
+XMCN PRESETC PRESETB VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 
 * degenerated current source
-XRS1 VDD SRC1 VSS rhigh w=0.5e-6 l=100e-6   ; 1.6 MOhm with 0.25 V across it at 157 nA
-XRS2 SRC1 SRC2 VSS rhigh w=0.5e-6 l=100e-6   ; cuts the divider-to-VSENSE gain to 0.14
+XRS1 VDD SRC1 VSS rhigh w=0.5e-6 l=100e-6   ; 1.4 MOhm sets 145 nA at tt from about 0.2 V
+XRS2 SRC1 SRC2 VSS rhigh w=0.5e-6 l=100e-6   ; and cuts the divider-to-VSENSE gain to 0.13
 XRS3 SRC2 SRC3 VSS rhigh w=0.5e-6 l=100e-6
 XRS4 SRC3 SRC4 VSS rhigh w=0.5e-6 l=100e-6
-XRS5 SRC4 SRC VSS rhigh w=0.5e-6 l=100e-6
-XMS VSENSE VG SRC SRC sg13_lv_pmos w=40u l=0.13u ng=4   ; wide and short for a low VSG, headroom for the resistor at 0.75 V
+XRS5 SRC4 SRC VSS rhigh w=0.5e-6 l=80e-6
+XMS VSENSE VG SRC SRC sg13_lv_pmos w=80u l=0.25u ng=8   ; W/L 320 leaves 0.12 V for the resistor at ss, 0.75 V, 0 C, and no wider, because its gate overlap leaks onto VG
 
 * sensing diode
-XMD VSENSE VSENSE VSS VSS sg13_lv_nmos w=2u l=4u ng=1   ; sets VSENSE near 0.21 V and the slope near -0.45 mV/C
+XMD VSENSE VSENSE VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1   ; halo VTH of short L keeps it 68 mV or more below threshold, VSENSE below 0.25 V at ss, 0.75 V, 0 C
 
 * leakage-balanced divider
-XCP1 VDD VG VDD VDD sg13_lv_pmos w=10u l=10u ng=1   ; equal areas put VG near 0.45 VDD
-XCP2 VDD VG VDD VDD sg13_lv_pmos w=10u l=10u ng=1
-XCN1 VSS VG VSS VSS sg13_lv_nmos w=20u l=5u ng=1   ; 5 um length gives the same balance ratio at tt and ss_cold
-XCN2 VSS VG VSS VSS sg13_lv_nmos w=20u l=5u ng=1
+* Every upper unit has its gate on VG and its channel on VDD, every lower unit its gate on VSS
+* and its channel and n-well on VG. Both see the same bias at VG = VDD/2, so the balance
+* follows supply, temperature and skew by symmetry.
+XCT1 VDD VG VDD VDD sg13_lv_pmos w=40u l=10u ng=4   ; 2400 um2 a side keeps leakage onto VG to about 0.2 mV of balance error
+XCT2 VDD VG VDD VDD sg13_lv_pmos w=40u l=10u ng=4
+XCT3 VDD VG VDD VDD sg13_lv_pmos w=40u l=10u ng=4
+XCT4 VDD VG VDD VDD sg13_lv_pmos w=40u l=10u ng=4
+XCT5 VDD VG VDD VDD sg13_lv_pmos w=40u l=10u ng=4
+XCT6 VDD VG VDD VDD sg13_lv_pmos w=40u l=10u ng=4
+XCB1 VG VSS VG VG sg13_lv_pmos w=40u l=10u ng=4   ; lower units share one n-well on VG
+XCB2 VG VSS VG VG sg13_lv_pmos w=40u l=10u ng=4
+XCB3 VG VSS VG VG sg13_lv_pmos w=40u l=10u ng=4
+XCB4 VG VSS VG VG sg13_lv_pmos w=40u l=10u ng=4
+XCB5 VG VSS VG VG sg13_lv_pmos w=40u l=10u ng=4
+XCB6 VG VSS VG VG sg13_lv_pmos w=40u l=10u ng=4
 
-* preset divider
-XMT TOP PRESETB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2   ; low on-resistance against 3.2 MOhm
-XRA1 TOP TA1 VSS rhigh w=0.5e-6 l=50e-6
-XRA2 TA1 TA2 VSS rhigh w=0.5e-6 l=50e-6
-XRA3 TA2 TA3 VSS rhigh w=0.5e-6 l=50e-6
-XRA4 TA3 TA4 VSS rhigh w=0.5e-6 l=50e-6
-XRA5 TA4 TA5 VSS rhigh w=0.5e-6 l=50e-6
-XRA6 TA5 TA6 VSS rhigh w=0.5e-6 l=50e-6
-XRA7 TA6 TA7 VSS rhigh w=0.5e-6 l=50e-6
-XRA8 TA7 TA8 VSS rhigh w=0.5e-6 l=50e-6
-XRA9 TA8 TA9 VSS rhigh w=0.5e-6 l=50e-6
-XRA10 TA9 TA10 VSS rhigh w=0.5e-6 l=50e-6
-XRA11 TA10 TAP VSS rhigh w=0.5e-6 l=65.5e-6   ; tap below balance by the switch's release step
-XRB1 TAP TB1 VSS rhigh w=0.5e-6 l=50e-6
-XRB2 TB1 TB2 VSS rhigh w=0.5e-6 l=50e-6
-XRB3 TB2 TB3 VSS rhigh w=0.5e-6 l=50e-6
-XRB4 TB3 TB4 VSS rhigh w=0.5e-6 l=50e-6
-XRB5 TB4 TB5 VSS rhigh w=0.5e-6 l=50e-6
-XRB6 TB5 TB6 VSS rhigh w=0.5e-6 l=50e-6
-XRB7 TB6 TB7 VSS rhigh w=0.5e-6 l=50e-6
-XRB8 TB7 TB8 VSS rhigh w=0.5e-6 l=50e-6
-XRB9 TB8 VSS VSS rhigh w=0.5e-6 l=50e-6
+* preset reference
+* Two equal PMOS diodes in series put MID at VDD/2 by the same symmetry as the divider. An
+* rhigh tap would need about 0.09 mm2 a leg to match that closely. The upper diode is closed
+* through its gate, so no supply current crosses a switch.
+XMU MID GT VDD VDD sg13_lv_pmos w=100u l=10u ng=10   ; 1000 um2 each for 0.05 mV of mismatch at MID
+XMB VSS VSS MID MID sg13_lv_pmos w=100u l=10u ng=10   ; own n-well on MID
+XSGN GT PRESET MID VSS sg13_lv_nmos w=4u l=0.13u ng=1   ; carries only the upper diode's gate current
+XSGP GT PRESETB MID GT sg13_lv_pmos w=4u l=0.13u ng=1
+XPU GT PRESET VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1   ; parks the upper gate at VDD in run, long L for little leakage in preset
+XMZ MID PRESETB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; holds MID firmly at VSS in run, which the channel benches need to converge at ss_cold
 
 * preset switch
-* A lone PMOS is used because its gate sits at VDD in run, far below threshold for any
-* tap or VG voltage, while an NMOS switch leaks nanoamperes into VG at 70 C. Its well is
-* tied to VG, because with the well at VDD the body effect leaves it at 26 MOhm at 0.75 V
-* and 0 C, too slow to preset VG in 50 us. The tap falls to VSS through the lower
-* resistors once PRESET is low.
-XSW VG PRESETB TAP VG sg13_lv_pmos w=2u l=0.3u ng=1   ; 1.2 MOhm at 0.75 V and 0 C, a 0.37 mV step on VG at release
+* Its n-well sits on VG to avoid body effect, and MID is on its shared middle diffusion, the
+* smaller junction, which leaks out of VG once MID is at VSS.
+XSW MID PRESETB VG VG sg13_lv_pmos w=16u l=0.13u ng=2   ; settles 23 pF to 1 uV of MID in 50 us at ss, 0 C
+
+* switch compensation
+* XDM has the switch's overlap and channel charge mirrored. It cancels the release step and,
+* with its gate at VSS in run, the switch's gate overlap current. XSWJ mirrors the switch's
+* MID junction, a p+ diffusion on VG in an n-well on VDD, reverse biased by VDD/2.
+XDM VG PRESETC VG VG sg13_lv_pmos w=5u l=0.13u ng=1   ; both diffusions on VG, a third of the switch's width leaves 20 to 55 uV of step
+XSWJ VG VG VG VDD sg13_lv_pmos w=7u l=0.13u ng=1   ; sized against the switch's MID junction at 70 C
 
 * supply filter
 * These act on VSENSE, where supply ripple arriving through the source meets Rs.
@@ -59,10 +66,11 @@ XCF1 VSS VSENSE VSS VSS sg13_lv_nmos w=10u l=10u ng=1   ; about 0.2 V on the gat
 XCF2 VSS VSENSE VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 
 * wire-load estimates
-Cw1 VG VSS 2f
+Cw1 VG VSS 10f
 Cw2 SRC VSS 1f
 Cw3 VSENSE VSS 3f
-Cw4 TAP VSS 1f
-Cw5 TOP VSS 1f
-Cw6 PRESETB VSS 1f
+Cw4 MID VSS 5f
+Cw5 GT VSS 2f
+Cw6 PRESETB VSS 2f
+Cw7 PRESETC VSS 1f
 .ends sense_core

@@ -11,7 +11,7 @@ X1 vddb 0 preset pbias nbias bias
 
 * unit mirror loads
 VDN dn 0 dc 0.4
-XLN dn nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
+XLN dn nbias 0 0 sg13_lv_nmos w=0.5u l=8u ng=1
 VDP vdd dp dc 0.4
 XLP dp pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 
@@ -48,6 +48,14 @@ set num_threads=1
 op
 let iu_n_na = -1e9*i(VDN)
 let iu_p_na = -1e9*i(VDP)
+let vsg_share = iu_n_na/iu_p_na - 1
+let follower = @n.x1.xmps.nsg13_lv_pmos[ids]*1e9
+* The kit's resistor and MOS models can leave Newton at a state that breaks KCL, with no
+* error raised; an idle follower is its sign here.
+if follower < 0.1
+  echo "Error: false operating point, follower at $&follower nA"
+  quit
+end
 let supply_na = 1e9*i(VBLOCK)
 let nbias_mv = 1e3*v(nbias)
 let pbias_mv = 1e3*v(pbias)
@@ -56,6 +64,7 @@ set pbias_dc = "$&v(pbias)"
 set vdd_dc = "$&v(vdd)"
 echo "iu_n_na = $&iu_n_na"
 echo "iu_p_na = $&iu_p_na"
+echo "vsg_share = $&vsg_share"
 echo "supply_na = $&supply_na"
 echo "nbias_mv = $&nbias_mv"
 echo "pbias_mv = $&pbias_mv"
@@ -115,6 +124,8 @@ let settle_nbias_fine_us = 1e6*vecmax(outf)
 echo "settle_nbias_fine_us = $&settle_nbias_fine_us"
 let nbias_end_err_mv = 1e3*(v(nbias)[length(time)-1] - $nbias_dc)
 echo "nbias_end_err_mv = $&nbias_end_err_mv"
-meas tran supply_end_na avg i(VBLOCK) from=350u to=400u
+meas tran supply_end avg i(VBLOCK) from=350u to=400u
+let supply_end_na = supply_end*1e9
+echo "supply_end_na = $&supply_end_na"
 .endc
 .end
