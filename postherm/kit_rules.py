@@ -105,9 +105,16 @@ def wide_spacing(layout, top, layers, wider, run, space):
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
-        pairs = metal.separation_check(wide, reach, False, db.Region.Projection, None,
-                                       round(run / dbu) + 1, None)
+
+        # Every space on the layer, kept where one side is an edge of a wide part. A check of
+        # the layer against its own wide part misses two wide lines facing each other.
+        pairs = metal.space_check(reach, False, db.Region.Projection, None,
+                                  round(run / dbu) + 1, None)
+        border = wide.sized(1)
         for pair in pairs.each():
+            sides = db.Edges([pair.first, pair.second])
+            if sides.inside_part(border).length() <= 2:
+                continue
             distance = pair.distance() * dbu
             if smallest is None or distance < smallest:
                 smallest = distance

@@ -52,6 +52,8 @@ def test_wide_line_spaces(tmp_path):
     assert kit_rules.wide_spacing(layout, top, ["Metal2", "Metal3"], 0.39, 1.0, 0.24) == \
         pytest.approx(0.30)
     assert kit_rules.wide_spacing(layout, top, ["Metal1"], 10.0, 10.0, 0.6) is None
+    # two wide plates facing each other
+    assert kit_rules.wide_spacing(layout, top, ["Metal5"], 10.0, 10.0, 0.6) == pytest.approx(2.0)
 
 
 def test_report_lines(tmp_path, capsys):
@@ -61,6 +63,7 @@ def test_report_lines(tmp_path, capsys):
     assert "lu_b_tie_distance_um = 14.142 (limit 20.0, margin 5.858, in kit_rules_ties.gds)" in out
     assert "m1_e_space_um = 0.250 (limit 0.22, margin 0.030, in kit_rules_wide.gds)" in out
     assert "mn_e_space_um = 0.300 (limit 0.24, margin 0.060, in kit_rules_wide.gds)" in out
+    assert "mn_f_space_um = 2.000 (limit 0.6, margin 1.400, in kit_rules_wide.gds)" in out
 
 
 def test_missing_and_garbled_layouts_fail(tmp_path):
@@ -68,3 +71,12 @@ def test_missing_and_garbled_layouts_fail(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout\n" * 10)
     assert kit_rules.main(["kit_rules", str(garbled)]) == 1
+
+
+def test_worst_tie_distance_over_layouts_in_both_orders(tmp_path):
+    near = draw("kit_rules_ties_near.txt", tmp_path)
+    far = draw("kit_rules_ties.txt", tmp_path)
+    for paths in ([near, far], [far, near]):
+        lines = kit_rules.measure(paths)
+        assert lines[0].startswith("lu_b_tie_distance_um = 14.142 ")
+        assert lines[0].endswith("in kit_rules_ties.gds)")
