@@ -5,10 +5,12 @@ IVERILOG ?= iverilog
 CONFIG := signoff/postherm.toml
 RTL := rtl/postherm_cal.sv
 BUILD := build
+DRAWN := ota cmfb trim_dac
+GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all rtl channel test unit rtl-test signoff crossings review plots clean
+.PHONY: all rtl layout rules channel test unit rtl-test signoff crossings review plots clean
 
-all: rtl
+all: rtl layout
 
 # compile the calibration logic for d_cosim
 rtl: $(BUILD)/rtl/postherm_cal.vvp
@@ -17,13 +19,23 @@ $(BUILD)/rtl/postherm_cal.vvp: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
+# draw the amplifier blocks
+layout: $(GDS)
+
+$(GDS): layout/draw.py $(DRAWN:%=layout/%.py)
+	$(PYTHON) layout/draw.py $(DRAWN)
+
+# the kit's latch-up tie distance and wide-line spaces, measured on the drawn blocks
+rules: layout
+	$(PYTHON) -m postherm.kit_rules $(GDS)
+
 # channel at typical: temperature sweep and power-up with the logic
 channel: rtl
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
 	signoff sim $(CONFIG) powerup --corner tt
 
 # measurement and logic tests, then the whole sign-off
-test: unit rtl-test signoff
+test: unit rtl-test rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -32,8 +44,12 @@ rtl-test:
 	sh tests/rtl/run.sh reset_test unknown_outputs wrong_reset_levels
 	sh tests/rtl/run.sh cal_tb failures
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout
+	status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # corners outside CI (results kept in doc/crossings.md)
 crossings: rtl
@@ -44,9 +60,10 @@ review: rtl
 	$(PYTHON) -m postherm.review doc/review_runs.md
 
 # datasheet curves from the last sign-off run
-plots:
+plots: layout
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m postherm.plots build/signoff/postherm/spec doc/plots
+	$(PYTHON) layout/plot.py doc/plots $(GDS)
 
 clean:
 	rm -rf $(BUILD)

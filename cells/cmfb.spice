@@ -19,15 +19,4 @@ XM1 CMFB CMS CTAIL CTAIL sg13_lv_pmos w=10u l=2u ng=2   ; wide for low VSG at 0.
 XM2 CREF VREF CTAIL CTAIL sg13_lv_pmos w=10u l=2u ng=2   ; wide for low VSG at 0.75 V
 XM3 CMFB CMFB VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1   ; mirrored one to one into the loads
 XM4 CREF CREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1   ; balances the pair drains
-
-* wire-load estimates
-CWCMS CMS VSS 2f
-CWCTAIL CTAIL VSS 1f
-CWCREF CREF VSS 1f
-CWRP1 RP1 VSS 0.5f
-CWRP2 RP2 VSS 0.5f
-CWRP3 RP3 VSS 0.5f
-CWRN1 RN1 VSS 0.5f
-CWRN2 RN2 VSS 0.5f
-CWRN3 RN3 VSS 0.5f
 .ends cmfb

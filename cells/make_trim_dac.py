@@ -66,13 +66,7 @@ def main(path):
         "",
     ]
 
-    # wire-load estimates
-    lines += ["* wire-load estimates", "CWSPLIT SPLIT VSS 20f", "CWPREF PREF VSS 5f"]
-    lines += [f"CWMRN{k} MRN{k} VSS 0.5f" for k in range(1, 4)]
-    lines += [f"CWFT{k} FT{k} VSS 0.5f" for k in range(1, 3)]
-    for i in range(UNITS):
-        lines += [f"CWD{i} D{i} VSS 1f", f"CWTB{i} TB{i} VSS 1f"]
-    lines += ["CWDH DH VSS 1f", "CWHMID HMID VSS 1f", "CWHALFB HALFB VSS 1f", "", ".ends trim_dac"]
+    lines += [".ends trim_dac"]
 
     with open(path, "w") as output:
         output.write("\n".join(lines) + "\n")

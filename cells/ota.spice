@@ -30,9 +30,4 @@ XM6N OUTN PBIAS VDD VDD sg13_lv_pmos w=12u l=4u ng=12   ; twelve bias units, 240
 * miller compensation
 XCCP S1P OUTP cap_cmim w=25.8e-6 l=25.8e-6   ; 1 pF
 XCCN S1N OUTN cap_cmim w=25.8e-6 l=25.8e-6   ; 1 pF
-
-* wire-load estimates
-CWTAIL TAIL VSS 2f
-CWM3P M3P VSS 0.5f
-CWM3N M3N VSS 0.5f
 .ends ota

@@ -248,78 +248,4 @@ XMHP DH HALFB S1P VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; matches the S1N switch
 XIHP HALFB HALF VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ; minimum driver, long L cuts PMOS leakage
 XIHN HALFB HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum L leaks least in this kit
 
-* wire-load estimates
-CWSPLIT SPLIT VSS 20f
-CWPREF PREF VSS 5f
-CWMRN1 MRN1 VSS 0.5f
-CWMRN2 MRN2 VSS 0.5f
-CWMRN3 MRN3 VSS 0.5f
-CWFT1 FT1 VSS 0.5f
-CWFT2 FT2 VSS 0.5f
-CWD0 D0 VSS 1f
-CWTB0 TB0 VSS 1f
-CWD1 D1 VSS 1f
-CWTB1 TB1 VSS 1f
-CWD2 D2 VSS 1f
-CWTB2 TB2 VSS 1f
-CWD3 D3 VSS 1f
-CWTB3 TB3 VSS 1f
-CWD4 D4 VSS 1f
-CWTB4 TB4 VSS 1f
-CWD5 D5 VSS 1f
-CWTB5 TB5 VSS 1f
-CWD6 D6 VSS 1f
-CWTB6 TB6 VSS 1f
-CWD7 D7 VSS 1f
-CWTB7 TB7 VSS 1f
-CWD8 D8 VSS 1f
-CWTB8 TB8 VSS 1f
-CWD9 D9 VSS 1f
-CWTB9 TB9 VSS 1f
-CWD10 D10 VSS 1f
-CWTB10 TB10 VSS 1f
-CWD11 D11 VSS 1f
-CWTB11 TB11 VSS 1f
-CWD12 D12 VSS 1f
-CWTB12 TB12 VSS 1f
-CWD13 D13 VSS 1f
-CWTB13 TB13 VSS 1f
-CWD14 D14 VSS 1f
-CWTB14 TB14 VSS 1f
-CWD15 D15 VSS 1f
-CWTB15 TB15 VSS 1f
-CWD16 D16 VSS 1f
-CWTB16 TB16 VSS 1f
-CWD17 D17 VSS 1f
-CWTB17 TB17 VSS 1f
-CWD18 D18 VSS 1f
-CWTB18 TB18 VSS 1f
-CWD19 D19 VSS 1f
-CWTB19 TB19 VSS 1f
-CWD20 D20 VSS 1f
-CWTB20 TB20 VSS 1f
-CWD21 D21 VSS 1f
-CWTB21 TB21 VSS 1f
-CWD22 D22 VSS 1f
-CWTB22 TB22 VSS 1f
-CWD23 D23 VSS 1f
-CWTB23 TB23 VSS 1f
-CWD24 D24 VSS 1f
-CWTB24 TB24 VSS 1f
-CWD25 D25 VSS 1f
-CWTB25 TB25 VSS 1f
-CWD26 D26 VSS 1f
-CWTB26 TB26 VSS 1f
-CWD27 D27 VSS 1f
-CWTB27 TB27 VSS 1f
-CWD28 D28 VSS 1f
-CWTB28 TB28 VSS 1f
-CWD29 D29 VSS 1f
-CWTB29 TB29 VSS 1f
-CWD30 D30 VSS 1f
-CWTB30 TB30 VSS 1f
-CWDH DH VSS 1f
-CWHMID HMID VSS 1f
-CWHALFB HALFB VSS 1f
-
 .ends trim_dac

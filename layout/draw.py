@@ -3,6 +3,7 @@
 import importlib
 import os
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -150,6 +151,92 @@ class Canvas:
         path = folder / f"{self.name}.gds"
         self.layout.write(str(path))
         return path
+
+
+# gate pad centre beyond the active edge, and the widths of tracks, trunks and dummy ties (um)
+PAD = 0.38
+TRACK_WIDTH = 0.3
+TRUNK_WIDTH = 0.3
+BAR_WIDTH = 0.2
+
+
+class Router:
+    """Rows of fingers wired to shared Metal2 tracks, which Metal3 trunks join."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.tracks = defaultdict(list)
+
+    def row(self, model, l, finger, x, y, strips, gates, tracks, rails=None, top=()):
+        """Place one PCell with a net for each strip and each finger, and wire it.
+
+        A strip whose net is in tracks gets a Via1 at that height, one in rails only a Metal1
+        extension. Gates whose net is in top have their pads above the row, the others below.
+        A finger on the same net as both its strips is a dummy, tied on Metal1."""
+        canvas = self.canvas
+        rails = rails or {}
+        device = canvas.mos(model, finger * len(gates), l, len(gates), x, y)
+        reach = defaultdict(list)
+
+        # contact each finger at its pad row
+        for k, net in enumerate(gates):
+            x1, x2 = device.gates[k]
+            middle = (x1 + x2) / 2
+            dummy = strips[k] == strips[k + 1] == net
+            if net in top or (dummy and "dummy" in top):
+                pad = device.y2 + PAD
+                canvas.box("GatPoly", x1, device.y2, x2, pad + 0.15)
+            else:
+                pad = device.y1 - PAD
+                canvas.box("GatPoly", x1, pad - 0.15, x2, device.y1)
+            if dummy:
+                canvas.via("GatPoly", "Metal1", middle, pad)
+                canvas.box("Metal1", device.strips[k][0], pad - BAR_WIDTH / 2,
+                           device.strips[k + 1][1], pad + BAR_WIDTH / 2)
+                reach[k].append(pad)
+                reach[k + 1].append(pad)
+            else:
+                # Widen the stack's Metal1 to the minimum area (M1.d), which its own pad misses.
+                canvas.via("GatPoly", "Metal2", middle, pad)
+                canvas.box("Metal1", middle - 0.18, pad - 0.13, middle + 0.18, pad + 0.13)
+                self.tracks[(net, pad)].append(middle)
+
+        # extend each strip to its track or rail
+        for k, net in enumerate(strips):
+            x1, x2 = device.strips[k]
+            middle = (x1 + x2) / 2
+            if net in tracks:
+                height = tracks[net]
+                canvas.via("Metal1", "Metal2", middle, height)
+                self.tracks[(net, height)].append(middle)
+                reach[k].append(height + (0.105 if height > device.y2 else -0.105))
+            if net in rails:
+                reach[k].append(rails[net])
+            for height in reach[k]:
+                if height > device.y2:
+                    canvas.box("Metal1", x1, device.y2, x2, height)
+                elif height < device.y1:
+                    canvas.box("Metal1", x1, height, x2, device.y1)
+        return device
+
+    def trunk(self, net, x, heights):
+        """A vertical Metal3 line at x with a Via2 onto the net's track at each height."""
+        for height in heights:
+            self.canvas.via("Metal2", "Metal3", x, height)
+            self.tracks[(net, height)].append(x)
+        self.canvas.box("Metal3", x - TRUNK_WIDTH / 2, min(heights) - 0.1,
+                        x + TRUNK_WIDTH / 2, max(heights) + 0.1)
+
+    def finish(self):
+        for (net, height), xs in self.tracks.items():
+            if max(xs) > min(xs):
+                self.canvas.box("Metal2", min(xs) - 0.145, height - TRACK_WIDTH / 2,
+                                max(xs) + 0.145, height + TRACK_WIDTH / 2)
+
+
+def span(ng, l):
+    """Active width of an ng-finger PCell of gate length l."""
+    return ng * (l + 0.38) + 0.3
 
 
 def main(argv):

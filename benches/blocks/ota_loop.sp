@@ -7,7 +7,10 @@
 .include cells/feedback.spice
 .include cells/trim_dac.spice
 
-.param vref=0.1875 single=0
+.param vref=0.1875 single=0 probes=1
+* Inner-device probes name the schematic's devices, which an extracted block renumbers,
+* so a run on drawn blocks sets probes=0 and skips them.
+.csparam probes={probes}
 .option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 pivrel=1e-2 gmin=1e-14
 * Start Newton with the outputs at VREF; a cold start can land on a false state.
 .nodeset v(outp)={vref} v(outn)={vref}
@@ -78,8 +81,6 @@ let stage1 = (v(s1p)+v(s1n))/2*1e3
 let gate_p = -i(VGP)*1e12
 let gate_n = -i(VGN)*1e12
 let gate_diff = abs(gate_p-gate_n)
-let gm1 = @n.xota.xm1p.nsg13_lv_pmos[gm]*1e6
-let gm2 = @n.xota.xm5p.nsg13_lv_nmos[gm]*1e6
 echo "supply_na = $&supply"
 echo "vocm_minus_vref_mv = $&vocm"
 echo "tail_vsd_mv = $&tail_vsd"
@@ -88,8 +89,12 @@ echo "pair_vsd_mv = $&pair_vsd"
 echo "s1_dc_mv = $&stage1"
 echo "gate_current_pa = $&gate_p $&gate_n"
 echo "gate_current_diff_pa = $&gate_diff"
-echo "gm1_us = $&gm1"
-echo "gm2_us = $&gm2"
+if probes > 0.5
+  let gm1 = @n.xota.xm1p.nsg13_lv_pmos[gm]*1e6
+  let gm2 = @n.xota.xm5p.nsg13_lv_nmos[gm]*1e6
+  echo "gm1_us = $&gm1"
+  echo "gm2_us = $&gm2"
+end
 
 * The kit's resistor and MOS models can leave Newton at a state that breaks KCL, with no
 * error raised. Such a state shows as an output common mode far from VREF or as an idle
@@ -106,54 +111,56 @@ end
 
 * VDS - VDSsat, the worse of each pair
 * The bias boost is off in run mode, and the trim_dac bench reports the DAC.
-let sat_ota_tail_mv = (@n.xota.xmt.nsg13_lv_pmos[vds] - @n.xota.xmt.nsg13_lv_pmos[vdss])*1e3
-echo "sat_ota_tail_mv = $&sat_ota_tail_mv"
-let first = (@n.xota.xm1p.nsg13_lv_pmos[vds] - @n.xota.xm1p.nsg13_lv_pmos[vdss])*1e3
-let second = (@n.xota.xm1n.nsg13_lv_pmos[vds] - @n.xota.xm1n.nsg13_lv_pmos[vdss])*1e3
-let sat_ota_pair_mv = (first + second - abs(first - second))/2
-echo "sat_ota_pair_mv = $&sat_ota_pair_mv"
-let first = (@n.xota.xm3p.nsg13_lv_nmos[vds] - @n.xota.xm3p.nsg13_lv_nmos[vdss])*1e3
-let second = (@n.xota.xm3n.nsg13_lv_nmos[vds] - @n.xota.xm3n.nsg13_lv_nmos[vdss])*1e3
-let sat_ota_load_mv = (first + second - abs(first - second))/2
-let first = (@n.xota.xm3pa.nsg13_lv_nmos[vds] - @n.xota.xm3pa.nsg13_lv_nmos[vdss])*1e3
-let second = (@n.xota.xm3na.nsg13_lv_nmos[vds] - @n.xota.xm3na.nsg13_lv_nmos[vdss])*1e3
-let sat_ota_half_load_mv = (first + second - abs(first - second))/2
-echo "sat_ota_half_load_mv = $&sat_ota_half_load_mv"
-echo "sat_ota_load_mv = $&sat_ota_load_mv"
-let first = (@n.xota.xm4p.nsg13_lv_nmos[vds] - @n.xota.xm4p.nsg13_lv_nmos[vdss])*1e3
-let second = (@n.xota.xm4n.nsg13_lv_nmos[vds] - @n.xota.xm4n.nsg13_lv_nmos[vdss])*1e3
-let sat_ota_cm_load_mv = (first + second - abs(first - second))/2
-echo "sat_ota_cm_load_mv = $&sat_ota_cm_load_mv"
-let first = (@n.xota.xm5p.nsg13_lv_nmos[vds] - @n.xota.xm5p.nsg13_lv_nmos[vdss])*1e3
-let second = (@n.xota.xm5n.nsg13_lv_nmos[vds] - @n.xota.xm5n.nsg13_lv_nmos[vdss])*1e3
-let sat_ota_stage2_mv = (first + second - abs(first - second))/2
-echo "sat_ota_stage2_mv = $&sat_ota_stage2_mv"
-let first = (@n.xota.xm6p.nsg13_lv_pmos[vds] - @n.xota.xm6p.nsg13_lv_pmos[vdss])*1e3
-let second = (@n.xota.xm6n.nsg13_lv_pmos[vds] - @n.xota.xm6n.nsg13_lv_pmos[vdss])*1e3
-let sat_ota_stage2_source_mv = (first + second - abs(first - second))/2
-echo "sat_ota_stage2_source_mv = $&sat_ota_stage2_source_mv"
-let sat_cmfb_tail_mv = (@n.xcm.xmt.nsg13_lv_pmos[vds] - @n.xcm.xmt.nsg13_lv_pmos[vdss])*1e3
-echo "sat_cmfb_tail_mv = $&sat_cmfb_tail_mv"
-let first = (@n.xcm.xm1.nsg13_lv_pmos[vds] - @n.xcm.xm1.nsg13_lv_pmos[vdss])*1e3
-let second = (@n.xcm.xm2.nsg13_lv_pmos[vds] - @n.xcm.xm2.nsg13_lv_pmos[vdss])*1e3
-let sat_cmfb_pair_mv = (first + second - abs(first - second))/2
-echo "sat_cmfb_pair_mv = $&sat_cmfb_pair_mv"
-let first = (@n.xcm.xm3.nsg13_lv_nmos[vds] - @n.xcm.xm3.nsg13_lv_nmos[vdss])*1e3
-let second = (@n.xcm.xm4.nsg13_lv_nmos[vds] - @n.xcm.xm4.nsg13_lv_nmos[vdss])*1e3
-let sat_cmfb_diode_mv = (first + second - abs(first - second))/2
-echo "sat_cmfb_diode_mv = $&sat_cmfb_diode_mv"
-let sat_bias_nbias_diode_mv = (@n.xbias.xmn1.nsg13_lv_nmos[vds] - @n.xbias.xmn1.nsg13_lv_nmos[vdss])*1e3
-echo "sat_bias_nbias_diode_mv = $&sat_bias_nbias_diode_mv"
-let sat_bias_pbias_diode_mv = (@n.xbias.xmp2.nsg13_lv_pmos[vds] - @n.xbias.xmp2.nsg13_lv_pmos[vdss])*1e3
-echo "sat_bias_pbias_diode_mv = $&sat_bias_pbias_diode_mv"
-let first = (@n.xbias.xmp1.nsg13_lv_pmos[vds] - @n.xbias.xmp1.nsg13_lv_pmos[vdss])*1e3
-let second = (@n.xbias.xmpf.nsg13_lv_pmos[vds] - @n.xbias.xmpf.nsg13_lv_pmos[vdss])*1e3
-let sat_bias_feed_mv = (first + second - abs(first - second))/2
-echo "sat_bias_feed_mv = $&sat_bias_feed_mv"
-let sat_bias_ptat_pair_mv = (@n.xbias.xmn2a.nsg13_lv_nmos[vds] - @n.xbias.xmn2a.nsg13_lv_nmos[vdss])*1e3
-echo "sat_bias_ptat_pair_mv = $&sat_bias_ptat_pair_mv"
-let sat_bias_follower_mv = (@n.xbias.xmps.nsg13_lv_pmos[vds] - @n.xbias.xmps.nsg13_lv_pmos[vdss])*1e3
-echo "sat_bias_follower_mv = $&sat_bias_follower_mv"
+if probes > 0.5
+  let sat_ota_tail_mv = (@n.xota.xmt.nsg13_lv_pmos[vds] - @n.xota.xmt.nsg13_lv_pmos[vdss])*1e3
+  echo "sat_ota_tail_mv = $&sat_ota_tail_mv"
+  let first = (@n.xota.xm1p.nsg13_lv_pmos[vds] - @n.xota.xm1p.nsg13_lv_pmos[vdss])*1e3
+  let second = (@n.xota.xm1n.nsg13_lv_pmos[vds] - @n.xota.xm1n.nsg13_lv_pmos[vdss])*1e3
+  let sat_ota_pair_mv = (first + second - abs(first - second))/2
+  echo "sat_ota_pair_mv = $&sat_ota_pair_mv"
+  let first = (@n.xota.xm3p.nsg13_lv_nmos[vds] - @n.xota.xm3p.nsg13_lv_nmos[vdss])*1e3
+  let second = (@n.xota.xm3n.nsg13_lv_nmos[vds] - @n.xota.xm3n.nsg13_lv_nmos[vdss])*1e3
+  let sat_ota_load_mv = (first + second - abs(first - second))/2
+  let first = (@n.xota.xm3pa.nsg13_lv_nmos[vds] - @n.xota.xm3pa.nsg13_lv_nmos[vdss])*1e3
+  let second = (@n.xota.xm3na.nsg13_lv_nmos[vds] - @n.xota.xm3na.nsg13_lv_nmos[vdss])*1e3
+  let sat_ota_half_load_mv = (first + second - abs(first - second))/2
+  echo "sat_ota_half_load_mv = $&sat_ota_half_load_mv"
+  echo "sat_ota_load_mv = $&sat_ota_load_mv"
+  let first = (@n.xota.xm4p.nsg13_lv_nmos[vds] - @n.xota.xm4p.nsg13_lv_nmos[vdss])*1e3
+  let second = (@n.xota.xm4n.nsg13_lv_nmos[vds] - @n.xota.xm4n.nsg13_lv_nmos[vdss])*1e3
+  let sat_ota_cm_load_mv = (first + second - abs(first - second))/2
+  echo "sat_ota_cm_load_mv = $&sat_ota_cm_load_mv"
+  let first = (@n.xota.xm5p.nsg13_lv_nmos[vds] - @n.xota.xm5p.nsg13_lv_nmos[vdss])*1e3
+  let second = (@n.xota.xm5n.nsg13_lv_nmos[vds] - @n.xota.xm5n.nsg13_lv_nmos[vdss])*1e3
+  let sat_ota_stage2_mv = (first + second - abs(first - second))/2
+  echo "sat_ota_stage2_mv = $&sat_ota_stage2_mv"
+  let first = (@n.xota.xm6p.nsg13_lv_pmos[vds] - @n.xota.xm6p.nsg13_lv_pmos[vdss])*1e3
+  let second = (@n.xota.xm6n.nsg13_lv_pmos[vds] - @n.xota.xm6n.nsg13_lv_pmos[vdss])*1e3
+  let sat_ota_stage2_source_mv = (first + second - abs(first - second))/2
+  echo "sat_ota_stage2_source_mv = $&sat_ota_stage2_source_mv"
+  let sat_cmfb_tail_mv = (@n.xcm.xmt.nsg13_lv_pmos[vds] - @n.xcm.xmt.nsg13_lv_pmos[vdss])*1e3
+  echo "sat_cmfb_tail_mv = $&sat_cmfb_tail_mv"
+  let first = (@n.xcm.xm1.nsg13_lv_pmos[vds] - @n.xcm.xm1.nsg13_lv_pmos[vdss])*1e3
+  let second = (@n.xcm.xm2.nsg13_lv_pmos[vds] - @n.xcm.xm2.nsg13_lv_pmos[vdss])*1e3
+  let sat_cmfb_pair_mv = (first + second - abs(first - second))/2
+  echo "sat_cmfb_pair_mv = $&sat_cmfb_pair_mv"
+  let first = (@n.xcm.xm3.nsg13_lv_nmos[vds] - @n.xcm.xm3.nsg13_lv_nmos[vdss])*1e3
+  let second = (@n.xcm.xm4.nsg13_lv_nmos[vds] - @n.xcm.xm4.nsg13_lv_nmos[vdss])*1e3
+  let sat_cmfb_diode_mv = (first + second - abs(first - second))/2
+  echo "sat_cmfb_diode_mv = $&sat_cmfb_diode_mv"
+  let sat_bias_nbias_diode_mv = (@n.xbias.xmn1.nsg13_lv_nmos[vds] - @n.xbias.xmn1.nsg13_lv_nmos[vdss])*1e3
+  echo "sat_bias_nbias_diode_mv = $&sat_bias_nbias_diode_mv"
+  let sat_bias_pbias_diode_mv = (@n.xbias.xmp2.nsg13_lv_pmos[vds] - @n.xbias.xmp2.nsg13_lv_pmos[vdss])*1e3
+  echo "sat_bias_pbias_diode_mv = $&sat_bias_pbias_diode_mv"
+  let first = (@n.xbias.xmp1.nsg13_lv_pmos[vds] - @n.xbias.xmp1.nsg13_lv_pmos[vdss])*1e3
+  let second = (@n.xbias.xmpf.nsg13_lv_pmos[vds] - @n.xbias.xmpf.nsg13_lv_pmos[vdss])*1e3
+  let sat_bias_feed_mv = (first + second - abs(first - second))/2
+  echo "sat_bias_feed_mv = $&sat_bias_feed_mv"
+  let sat_bias_ptat_pair_mv = (@n.xbias.xmn2a.nsg13_lv_nmos[vds] - @n.xbias.xmn2a.nsg13_lv_nmos[vdss])*1e3
+  echo "sat_bias_ptat_pair_mv = $&sat_bias_ptat_pair_mv"
+  let sat_bias_follower_mv = (@n.xbias.xmps.nsg13_lv_pmos[vds] - @n.xbias.xmps.nsg13_lv_pmos[vdss])*1e3
+  echo "sat_bias_follower_mv = $&sat_bias_follower_mv"
+end
 
 * transfer over the input range
 dc VD -0.05 0.05 0.001

@@ -6,6 +6,10 @@
 .include cells/trim_dac.spice
 
 .param vref=0.1875
+* Probes of the DAC's inner devices run on the schematic alone (probes=1). An extracted DAC has
+* its devices renumbered, so a row on it sets probes=0 and keeps the nets' probes.
+.param probes=1
+VPROBES probes 0 {probes}
 .option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 pivrel=1e-2 gmin=1e-14
 * Start Newton with the outputs at VREF; a cold start can land on a false state.
 .nodeset v(outp)={vref} v(outn)={vref}
@@ -112,34 +116,37 @@ if follower < 0.1
   quit
 end
 
-* VDS - VDSsat, worst unit cell
-* The foot, the half cell's upper unit and the lower three of the reference stack run below
-* saturation by design and are not listed.
-let worst = 1
-foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  let margin = @n.xdac.xmu{$cell}.nsg13_lv_pmos[vds] - @n.xdac.xmu{$cell}.nsg13_lv_pmos[vdss]
-  if margin < worst
-    let worst = margin
-  end
-end
-let sat_dac_unit_mv = worst*1e3
-let sat_dac_half_mv = (@n.xdac.xmh0.nsg13_lv_pmos[vds] - @n.xdac.xmh0.nsg13_lv_pmos[vdss])*1e3
-let sat_dac_reference_mv = (@n.xdac.xmr0.nsg13_lv_nmos[vds] - @n.xdac.xmr0.nsg13_lv_nmos[vdss])*1e3
-let sat_dac_diode_mv = (@n.xdac.xmpd.nsg13_lv_pmos[vds] - @n.xdac.xmpd.nsg13_lv_pmos[vdss])*1e3
 let sat_nbias_diode_mv = (@n.xbias.xmn1.nsg13_lv_nmos[vds] - @n.xbias.xmn1.nsg13_lv_nmos[vdss])*1e3
-let dac_total_na = (@n.xdac.xmfoot.nsg13_lv_pmos[ids] + @n.xdac.xmft0.nsg13_lv_pmos[ids])*1e9
-let reference_na = @n.xdac.xmpd.nsg13_lv_pmos[ids]*1e9
-let split_mv = (v(vdd) - v(xdac.split))*1e3
-let unit_s1n_over_s1p_pct = 100*(@n.xdac.xmu0.nsg13_lv_pmos[ids]/@n.xdac.xmu30.nsg13_lv_pmos[ids] - 1)
-echo "sat_dac_unit_mv = $&sat_dac_unit_mv"
-echo "sat_dac_half_mv = $&sat_dac_half_mv"
-echo "sat_dac_reference_mv = $&sat_dac_reference_mv"
-echo "sat_dac_diode_mv = $&sat_dac_diode_mv"
 echo "sat_nbias_diode_mv = $&sat_nbias_diode_mv"
+let split_mv = (v(vdd) - v(xdac.split))*1e3
 echo "split_below_vdd_mv = $&split_mv"
-echo "dac_total_na = $&dac_total_na"
-echo "reference_na = $&reference_na"
-echo "unit_s1n_over_s1p_pct = $&unit_s1n_over_s1p_pct"
+
+if v(probes) > 0.5
+  * VDS - VDSsat, worst unit cell
+  * The foot, the half cell's upper unit and the lower three of the reference stack run below
+  * saturation by design and are not listed.
+  let worst = 1
+  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+    let margin = @n.xdac.xmu{$cell}.nsg13_lv_pmos[vds] - @n.xdac.xmu{$cell}.nsg13_lv_pmos[vdss]
+    if margin < worst
+      let worst = margin
+    end
+  end
+  let sat_dac_unit_mv = worst*1e3
+  let sat_dac_half_mv = (@n.xdac.xmh0.nsg13_lv_pmos[vds] - @n.xdac.xmh0.nsg13_lv_pmos[vdss])*1e3
+  let sat_dac_reference_mv = (@n.xdac.xmr0.nsg13_lv_nmos[vds] - @n.xdac.xmr0.nsg13_lv_nmos[vdss])*1e3
+  let sat_dac_diode_mv = (@n.xdac.xmpd.nsg13_lv_pmos[vds] - @n.xdac.xmpd.nsg13_lv_pmos[vdss])*1e3
+  let dac_total_na = (@n.xdac.xmfoot.nsg13_lv_pmos[ids] + @n.xdac.xmft0.nsg13_lv_pmos[ids])*1e9
+  let reference_na = @n.xdac.xmpd.nsg13_lv_pmos[ids]*1e9
+  let unit_s1n_over_s1p_pct = 100*(@n.xdac.xmu0.nsg13_lv_pmos[ids]/@n.xdac.xmu30.nsg13_lv_pmos[ids] - 1)
+  echo "sat_dac_unit_mv = $&sat_dac_unit_mv"
+  echo "sat_dac_half_mv = $&sat_dac_half_mv"
+  echo "sat_dac_reference_mv = $&sat_dac_reference_mv"
+  echo "sat_dac_diode_mv = $&sat_dac_diode_mv"
+  echo "dac_total_na = $&dac_total_na"
+  echo "reference_na = $&reference_na"
+  echo "unit_s1n_over_s1p_pct = $&unit_s1n_over_s1p_pct"
+end
 
 * code sweep with the half cell in S1P, as in run mode, then in S1N
 dc vcode 0 31 1
