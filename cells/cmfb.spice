@@ -2,14 +2,14 @@
 .subckt cmfb VDD VSS OUTP OUTN VREF CMFB PBIAS
 
 * output averaging
-XRP1 OUTP RP1 VSS rhigh w=0.5e-6 l=790e-6 b=1   ; 5 MOhm segment
-XRP2 RP1 RP2 VSS rhigh w=0.5e-6 l=790e-6 b=1   ; 5 MOhm segment
-XRP3 RP2 RP3 VSS rhigh w=0.5e-6 l=790e-6 b=1   ; 5 MOhm segment
-XRP4 RP3 CMS VSS rhigh w=0.5e-6 l=790e-6 b=1   ; 5 MOhm segment
-XRN1 OUTN RN1 VSS rhigh w=0.5e-6 l=790e-6 b=1   ; 5 MOhm segment
-XRN2 RN1 RN2 VSS rhigh w=0.5e-6 l=790e-6 b=1   ; 5 MOhm segment
-XRN3 RN2 RN3 VSS rhigh w=0.5e-6 l=790e-6 b=1   ; 5 MOhm segment
-XRN4 RN3 CMS VSS rhigh w=0.5e-6 l=790e-6 b=1   ; 5 MOhm segment
+XRP1 OUTP RP1 VSS rhigh w=0.5e-6 l=98.16e-6 b=15   ; 5 MOhm segment
+XRP2 RP1 RP2 VSS rhigh w=0.5e-6 l=98.16e-6 b=15   ; 5 MOhm segment
+XRP3 RP2 RP3 VSS rhigh w=0.5e-6 l=98.16e-6 b=15   ; 5 MOhm segment
+XRP4 RP3 CMS VSS rhigh w=0.5e-6 l=98.16e-6 b=15   ; 5 MOhm segment
+XRN1 OUTN RN1 VSS rhigh w=0.5e-6 l=98.16e-6 b=15   ; 5 MOhm segment
+XRN2 RN1 RN2 VSS rhigh w=0.5e-6 l=98.16e-6 b=15   ; 5 MOhm segment
+XRN3 RN2 RN3 VSS rhigh w=0.5e-6 l=98.16e-6 b=15   ; 5 MOhm segment
+XRN4 RN3 CMS VSS rhigh w=0.5e-6 l=98.16e-6 b=15   ; 5 MOhm segment
 XCSP OUTP CMS cap_cmim w=18.3e-6 l=18.3e-6   ; 0.5 pF, bypasses the averaging resistors
 XCSN OUTN CMS cap_cmim w=18.3e-6 l=18.3e-6   ; 0.5 pF, bypasses the averaging resistors
 

@@ -1,28 +1,36 @@
 """Common-mode feedback amplifier layout"""
 
+import klayout.db as db
+
 from layout.draw import PAD, Router, span
 
 # averaging segments from left to right, the P and N strings in a common centroid
 SEGMENTS = ["RP1", "RN1", "RN2", "RP2", "RP3", "RN3", "RN4", "RP4"]
 STRINGS = {"RP": ["OUTP", "RP1", "RP2", "RP3", "CMS"], "RN": ["OUTN", "RN1", "RN2", "RN3", "CMS"]}
-SEGMENT_PITCH = 2.4
+SEGMENT_PITCH = 11.92
 
-# PLUS and MINUS contact centres of the rhigh PCell, from its origin (um)
-PLUS_X, MINUS_X, CONTACT_Y = 0.25, 0.93, -0.28
+# Fold each segment into sixteen stripes. This l gives the model's leff of one bend at 790 um
+# within 30 ppm and keeps the drawn stripes on the 5 nm grid.
+SEGMENT = {"w": "0.5u", "l": "98.16u", "b": 15}
 
 # heights from the bottom edge (um)
 DIODES, PAIR, TAIL = 2.4, 5.0, 13.4
 PAIR_TRACKS = {"CREF": PAIR + 0.8, "CTAIL": PAIR + 2.5, "CMFB": PAIR + 4.2}
 VDD_RAIL = 15.9
-CAPACITORS = {"OUTN": 18.5, "OUTP": 39.2}
-CAPACITOR_SIZE = 18.3
-RESISTORS = 61.8
-STRING_TRACKS = {"RP1": 60.8, "RP3": 60.8, "RN2": 60.2, "CMS": 60.2, "OUTP": 59.6, "OUTN": 59.0}
+CAPACITOR_Y, CAPACITOR_SIZE = 1.8, 18.3
+PLATE_STRAP = 18.4
+LANDING = CAPACITOR_Y + CAPACITOR_SIZE + 1.6
+STRING_TRACKS = {"OUTP": 23.3, "OUTN": 23.3, "RN2": 22.6, "CMS": 22.6, "RP1": 21.9, "RP3": 21.9}
+RESISTORS = 24.3
 
-# columns of the capacitors and trunks (um)
-CAPACITOR_X = -9.15
-OUTPUT_X = {"OUTP": -11.6, "OUTN": -10.8}
+# columns (um): the strings' left edge, the capacitors, and the trunks
+STRINGS_X = -80.5
+CAPACITOR_X = {"OUTP": STRINGS_X + 0.4, "OUTN": STRINGS_X + 19.9}
+OUTPUT_JOG = 9.13
 CMS_X = 10.5
+
+# substrate ring: tie width and its gap to the segments (um)
+TIE, TIE_GAP = 1.0, 1.0
 
 
 def ends(segment):
@@ -32,37 +40,59 @@ def ends(segment):
     return string[index - 1], string[index]
 
 
+def contact_boxes(canvas, cell):
+    """The PLUS and MINUS Metal1 pads of a resistor PCell, left to right."""
+    metal = db.Region(cell.begin_shapes_rec(canvas.layer("Metal1")))
+    metal.merge()
+    return sorted((polygon.bbox().to_dtype(canvas.layout.dbu) for polygon in metal.each()),
+                  key=lambda box: box.left)
+
+
 def strings(canvas, route, y):
-    """Place the eight segments in one orientation and join them below their contacts."""
-    cell = canvas.pcell("rhigh", w="0.5u", l="790u", b=1)
-    x0 = -(len(SEGMENTS) - 1) * SEGMENT_PITCH / 2 - (PLUS_X + MINUS_X) / 2
-    contacts = {}
+    """Place the eight segments in one orientation and join them below their contacts.
+
+    Returns the left, right and top edges of the segments and each output's contact x."""
+    cell = canvas.pcell("rhigh", **SEGMENT)
+    plus, minus = contact_boxes(canvas, cell)
+    contacts, extents = {}, []
     for k, segment in enumerate(SEGMENTS):
-        x = x0 + k * SEGMENT_PITCH
-        canvas.place(cell, x, y)
-        plus, minus = ends(segment)
-        contacts.setdefault(plus, []).append(x + PLUS_X)
-        contacts.setdefault(minus, []).append(x + MINUS_X)
+        x = STRINGS_X + k * SEGMENT_PITCH
+        extents.append(canvas.place(cell, x, y))
+        for net, pad in zip(ends(segment), (plus, minus)):
+            contacts.setdefault(net, []).append(pad.moved(db.DVector(x, y)))
 
     # join neighbouring contacts on Metal1, the others on their tracks
-    contact = y + CONTACT_Y
-    for net, xs in contacts.items():
+    for net, pads in contacts.items():
         if net not in STRING_TRACKS:
-            canvas.box("Metal1", min(xs) - 0.23, contact - 0.13, max(xs) + 0.23, contact + 0.13)
+            canvas.box("Metal1", min(pad.left for pad in pads), min(pad.bottom for pad in pads),
+                       max(pad.right for pad in pads), max(pad.top for pad in pads))
             continue
         track = STRING_TRACKS[net]
-        for x in xs:
-            canvas.box("Metal1", x - 0.15, track - 0.15, x + 0.15, contact)
+        for pad in pads:
+            x = pad.center().x
+            canvas.box("Metal1", x - 0.15, track - 0.15, x + 0.15, pad.top)
             canvas.via("Metal1", "Metal2", x, track)
             route.tracks[(net, track)].append(x)
+    outputs = {net: contacts[net][0].center().x for net in ("OUTP", "OUTN")}
+    return extents[0].left, extents[-1].right, extents[-1].top, outputs
+
+
+def substrate_ring(canvas, left, right, top):
+    """Tie the substrate in a ring: the bottom rail and columns and a top row outside the
+    segments, all on one Metal1 ring."""
+    x1, x2 = left - TIE_GAP - TIE, right + TIE_GAP
+    y2 = top + TIE_GAP + TIE
+    canvas.tap("ptap1", x1, 0.1, x2 + TIE - x1, 1.0)
+    for x in (x1, x2):
+        canvas.tap("ptap1", x, 1.5, TIE, y2 - 1.5)
+        canvas.box("Metal1", x - 0.2, 0.0, x + TIE + 0.2, y2 + 0.2)
+    canvas.tap("ptap1", x1 + TIE + 0.4, y2 - TIE, x2 - x1 - TIE - 0.8, TIE)
+    canvas.box("Metal1", x1 - 0.2, 0.0, x2 + TIE + 0.2, 1.2)
+    canvas.box("Metal1", x1 - 0.2, y2 - TIE - 0.2, x2 + TIE + 0.2, y2 + 0.2)
 
 
 def draw(canvas):
     route = Router(canvas)
-
-    # lay the substrate rail
-    canvas.tap("ptap1", -10.4, 0.1, 20.8, 1.0)
-    canvas.box("Metal1", -10.6, 0.0, 10.6, 1.2)
 
     # place the two diodes side by side in the same orientation
     diode = span(1, 8)
@@ -106,28 +136,37 @@ def draw(canvas):
     # Pad the lone CMFB drain via out to the minimum Metal2 area (M2.d).
     canvas.box("Metal2", -0.2, PAIR_TRACKS["CMFB"] - 0.2, 0.2, PAIR_TRACKS["CMFB"] + 0.2)
 
-    # place the averaging strings and take CMS down to the pair
-    strings(canvas, route, RESISTORS)
+    # place the averaging strings above, tie the substrate around them, and take CMS to the pair
+    left, right, top, contacts = strings(canvas, route, RESISTORS)
+    substrate_ring(canvas, left, right, top)
     route.trunk("CMS", CMS_X, [PAIR - PAD, STRING_TRACKS["CMS"]])
 
-    # place the capacitors, top plates to the outputs on TopMetal1
-    for net, y in CAPACITORS.items():
-        canvas.mim(CAPACITOR_SIZE, CAPACITOR_SIZE, CAPACITOR_X, y)
-        x, landing = OUTPUT_X[net], y + CAPACITOR_SIZE / 2
-        route.trunk(net, x, [STRING_TRACKS[net]])
-        canvas.box("Metal3", x - 0.15, landing - 0.3, x + 0.15, STRING_TRACKS[net])
+    # place the capacitors side by side under the first segments, on one bottom plate
+    for x in CAPACITOR_X.values():
+        canvas.mim(CAPACITOR_SIZE, CAPACITOR_SIZE, x, CAPACITOR_Y)
+    plate = (CAPACITOR_X["OUTP"] - 0.6, CAPACITOR_Y - 0.6,
+             CAPACITOR_X["OUTN"] + CAPACITOR_SIZE + 0.6, CAPACITOR_Y + CAPACITOR_SIZE + 0.6)
+    canvas.box("Metal5", *plate)
+
+    # Jog both outputs by the same length, so their tracks load them alike.
+    outputs = {}
+    for net in CAPACITOR_X:
+        trunk = contacts[net] + OUTPUT_JOG
+        outputs[net] = trunk
+        route.trunk(net, trunk, [STRING_TRACKS[net]])
+        route.tracks[(net, STRING_TRACKS[net])].append(contacts[net])
+        canvas.box("Metal3", trunk - 0.15, LANDING - 0.3, trunk + 0.15, STRING_TRACKS[net])
 
         # Pad the stack's Metal4 out to the minimum area (M4.d).
-        canvas.via("Metal3", "TopMetal1", x, landing)
-        canvas.box("Metal4", x - 0.2, landing - 0.2, x + 0.2, landing + 0.2)
-        canvas.box("TopMetal1", x - 0.82, landing - 0.82, CAPACITOR_X + 1.2, landing + 0.82)
+        canvas.via("Metal3", "TopMetal1", trunk, LANDING)
+        canvas.box("Metal4", trunk - 0.2, LANDING - 0.2, trunk + 0.2, LANDING + 0.2)
+        canvas.box("TopMetal1", trunk - 0.82, CAPACITOR_Y + CAPACITOR_SIZE - 3.0, trunk + 0.82,
+                   LANDING + 0.82)
 
-    # join both bottom plates to CMS on Metal5
-    gap_middle = (CAPACITORS["OUTN"] + CAPACITOR_SIZE + CAPACITORS["OUTP"]) / 2
-    canvas.via("Metal3", "Metal5", CMS_X, gap_middle)
-    canvas.box("Metal4", CMS_X - 0.2, gap_middle - 0.2, CMS_X + 0.2, gap_middle + 0.2)
-    canvas.box("Metal5", CAPACITOR_X + CAPACITOR_SIZE, CAPACITORS["OUTN"] + 1.0, CMS_X + 0.25,
-               CAPACITORS["OUTP"] + CAPACITOR_SIZE - 1.0)
+    # strap the bottom plate to CMS on Metal5, above the amplifier
+    canvas.via("Metal3", "Metal5", CMS_X, PLATE_STRAP)
+    canvas.box("Metal4", CMS_X - 0.2, PLATE_STRAP - 0.2, CMS_X + 0.2, PLATE_STRAP + 0.2)
+    canvas.box("Metal5", plate[2], PLATE_STRAP - 1.0, CMS_X + 0.25, PLATE_STRAP + 1.0)
 
     route.finish()
 
@@ -137,5 +176,5 @@ def draw(canvas):
     canvas.label("CMFB", "Metal3", 0.0, PAIR + 1.5)
     canvas.label("VREF", "Metal2", 0.0, pair.y2 + PAD)
     canvas.label("PBIAS", "Metal2", 0.0, tail.y1 - PAD)
-    for net, y in CAPACITORS.items():
-        canvas.label(net, "Metal3", OUTPUT_X[net], y + CAPACITOR_SIZE)
+    for net, x in outputs.items():
+        canvas.label(net, "Metal3", x, (LANDING + STRING_TRACKS[net]) / 2)
