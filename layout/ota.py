@@ -1,6 +1,53 @@
 """Two-stage amplifier layout"""
 
-from layout.draw import PAD, TRUNK_WIDTH, Router, span
+from collections import defaultdict
+
+from layout.draw import BAR_WIDTH, PAD, TRUNK_WIDTH, Router, span
+
+# input pair fingers, and how much further the second pad row lies from the active edge (um)
+FINGER, LENGTH = 5.0, 2.0
+FAR = 0.6
+
+
+def quad_row(canvas, route, y, strips, gates, tracks, far):
+    """One row of the input quad, centred on x = 0, with every gate pad below the row.
+
+    Gates on the net far get their pads FAR lower, so two nets can pass each other on Metal2
+    under one row. tracks maps a net to the heights of its Metal2 tracks. A finger on the same
+    net as both its strips is a dummy, tied on Metal1. Returns the device and the pad height
+    of each net."""
+    ng = len(gates)
+    device = canvas.mos("pmos", FINGER * ng, LENGTH, ng, -span(ng, LENGTH) / 2, y)
+    reach = defaultdict(list)
+    pads = {}
+
+    # contact each finger at its pad
+    for k, net in enumerate(gates):
+        x1, x2 = device.gates[k]
+        middle = (x1 + x2) / 2
+        pad = pads[net] = device.y1 - PAD - (FAR if net == far else 0.0)
+        canvas.box("GatPoly", x1, pad - 0.15, x2, device.y1)
+        if strips[k] == strips[k + 1] == net:
+            canvas.via("GatPoly", "Metal1", middle, pad)
+            canvas.box("Metal1", device.strips[k][0], pad - BAR_WIDTH / 2,
+                       device.strips[k + 1][1], pad + BAR_WIDTH / 2)
+            reach[k].append(pad)
+            reach[k + 1].append(pad)
+        else:
+            # Widen the stack's Metal1 to the minimum area (M1.d), which its own pad misses.
+            canvas.via("GatPoly", "Metal2", middle, pad)
+            canvas.box("Metal1", middle - 0.18, pad - 0.13, middle + 0.18, pad + 0.13)
+            route.tracks[(net, pad)].append(middle)
+
+    # drop each strip onto its track, and the dummies' strips to their bars
+    for k, net in enumerate(strips):
+        x1, x2 = device.strips[k]
+        for height in tracks.get(net, ()):
+            canvas.via("Metal1", "Metal2", (x1 + x2) / 2, height)
+            route.tracks[(net, height)].append((x1 + x2) / 2)
+        for height in reach[k]:
+            canvas.box("Metal1", x1, height, x2, device.y1)
+    return device, pads
 
 
 def draw(canvas):
@@ -10,14 +57,20 @@ def draw(canvas):
     # The upper source row's tracks lie above the lower row's, so drains of one column never meet.
     loads_lower, loads_upper = 2.0, 4.58
     middle_track, load_s1_track = 3.48, 4.08
-    second_stage, pair_bottom = 8.0, 8.2
+    second_stage = 8.0
     stage_gates = second_stage + 1.0 + PAD
-    pair_tracks = {"S1P": stage_gates, "TAIL": 10.7, "S1N": 12.02}
+    quad_lower, quad_upper = 8.8, 15.4
+    # TAIL tracks enclose the drain tracks of each quad row and screen them from the gate pads.
+    # Each drain has one track next to a TAIL track and one next to the other drain.
+    quad_tracks = {"lower": {"TAIL": (quad_lower + 0.9, quad_lower + 4.2),
+                             "S1P": (quad_lower + 2.0,), "S1N": (quad_lower + 3.1,)},
+                   "upper": {"TAIL": (quad_upper + 0.9, quad_upper + 4.2),
+                             "S1N": (quad_upper + 2.0,), "S1P": (quad_upper + 3.1,)}}
     output_via = 9.98
-    sources_lower, sources_upper = 17.0, 21.4
-    channel = {"OUTP_upper": 20.9, "OUTN_upper": 20.3, "TAIL": 19.7,
-               "OUTP_lower": 19.1, "OUTN_lower": 18.5}
-    landing, capacitors = 26.6, 29.1
+    sources_lower, sources_upper = 24.2, 28.6
+    channel = {"OUTP_upper": 28.1, "OUTN_upper": 27.5, "TAIL": 26.9,
+               "OUTP_lower": 26.3, "OUTN_lower": 25.7}
+    landing, capacitors = 33.8, 36.3
 
     # lay the bottom substrate rail
     canvas.tap("ptap1", -36.0, 0.1, 72.0, 1.0)
@@ -48,23 +101,39 @@ def draw(canvas):
     for x in (-38.5, 37.5):
         canvas.box("Metal1", x, 0.0, x + 1.0, 7.2)
 
-    # place the input pair as A B B A halves with end dummies, in its own well on TAIL
-    pair_width = span(10, 2)
-    pair = route.row("pmos", 2, 5, -pair_width / 2, pair_bottom,
-                     ["TAIL", "TAIL", "S1P", "TAIL", "S1N", "TAIL",
-                      "S1N", "TAIL", "S1P", "TAIL", "TAIL"],
-                     ["TAIL", "INP", "INP", "INN", "INN", "INN", "INN", "INP", "INP", "TAIL"],
-                     tracks=pair_tracks, top=("INP",))
-    tie = pair_width / 2 + 1.0
+    # place the input pair as a common-centroid quad, B A over A B, with dummies at the row ends
+    # Each device has its far pads under one row, and its two Metal2 drain tracks are equal.
+    lower, lower_pads = quad_row(canvas, route, quad_lower,
+                                 ["TAIL", "TAIL", "S1P", "TAIL", "S1N", "TAIL", "TAIL"],
+                                 ["TAIL", "INP", "INP", "INN", "INN", "TAIL"],
+                                 quad_tracks["lower"], far="INN")
+    upper, upper_pads = quad_row(canvas, route, quad_upper,
+                                 ["TAIL", "TAIL", "S1N", "TAIL", "S1P", "TAIL", "TAIL"],
+                                 ["TAIL", "INN", "INN", "INP", "INP", "TAIL"],
+                                 quad_tracks["upper"], far="INP")
+
+    # cross the inputs on Metal3 over the two middle fingers
+    inputs = {"INP": sum(lower.gates[2]) / 2, "INN": sum(lower.gates[3]) / 2}
+    for net, x in inputs.items():
+        route.trunk(net, x, [lower_pads[net], upper_pads[net]])
+
+    # tie the well to TAIL at both sides of the quad
+    quad_width = span(6, LENGTH)
+    tie = quad_width / 2 + 1.0
     for x in (-tie - 1.0, tie):
-        canvas.tap("ntap1", x, pair.y1, 1.0, 5.0)
-        canvas.via("Metal1", "Metal2", x + 0.5, pair_tracks["TAIL"])
-        route.tracks[("TAIL", pair_tracks["TAIL"])].append(x + 0.5)
-    canvas.box("NWell", -tie - 1.6, pair.y1 - 0.6, tie + 1.6, pair.y2 + 0.8)
+        canvas.tap("ntap1", x, lower.y1, 1.0, upper.y2 - lower.y1)
+        for row in ("lower", "upper"):
+            for height in quad_tracks[row]["TAIL"]:
+                canvas.via("Metal1", "Metal2", x + 0.5, height)
+                route.tracks[("TAIL", height)].append(x + 0.5)
+    canvas.box("NWell", -tie - 1.6, lower.y1 - 1.2, tie + 1.6, upper.y2 + 0.8)
 
     # place the second stage beside the pair, both in the same orientation
+    # The S1 trunks stand at 15.65 um, well clear of the quad. Nearer in, the S1P trunk leaves
+    # M3P's track while S1N's load track still runs beside M3N (the loads are translated, not
+    # mirrored), so S1N would carry 1 fF more than S1P.
     stage = span(4, 4)
-    s1_trunk = tie + 2.6
+    s1_trunk = 15.65
     outputs = {}
     for side, sign in (("P", -1), ("N", 1)):
         x = -s1_trunk - 1.5 - stage if sign < 0 else s1_trunk + 1.5
@@ -91,22 +160,25 @@ def draw(canvas):
         tracks = {net: channel[f"{net}_{name}"] for net in ("OUTP", "OUTN")}
         if name == "upper":
             tracks["TAIL"] = channel["TAIL"]
-            rails = {"VDD": 23.6}
+            rails = {"VDD": sources_upper + 2.2}
         else:
             rails = {"VDD": sources_upper + 0.1, "TAIL": sources_upper + 0.1}
         route.row("pmos", 4, 1, -units / 2, y, strips, ["VDD"] + ["PBIAS"] * 16 + ["VDD"],
                   tracks=tracks, rails=rails, top=top)
-    canvas.tap("ntap1", -units / 2, 23.4, units, 1.0)
-    canvas.box("Metal1", -units / 2 - 0.3, 23.2, units / 2 + 0.3, 24.6)
-    canvas.box("NWell", -units / 2 - 0.6, sources_lower - 1.0, units / 2 + 0.6, 25.0)
-    route.trunk("TAIL", 0.0, [pair_tracks["TAIL"], channel["TAIL"]])
+    canvas.tap("ntap1", -units / 2, sources_upper + 2.0, units, 1.0)
+    canvas.box("Metal1", -units / 2 - 0.3, sources_upper + 1.8,
+               units / 2 + 0.3, sources_upper + 3.2)
+    canvas.box("NWell", -units / 2 - 0.6, sources_lower - 1.0, units / 2 + 0.6, sources_upper + 3.6)
+    route.trunk("TAIL", 0.0, [quad_tracks["upper"]["TAIL"][-1], channel["TAIL"]])
     route.trunk("PBIAS", 1.0, [sources_lower - PAD, sources_upper + 1.0 + PAD])
 
     # place the Miller capacitors, top plate to S1 on TopMetal1 and bottom plate to the output
     for side, sign in (("P", -1), ("N", 1)):
         canvas.mim(25.8, 25.8, -27.4 if sign < 0 else 1.6, capacitors)
         x = sign * s1_trunk
-        route.trunk(f"S1{side}", x, sorted({load_s1_track, stage_gates, pair_tracks[f"S1{side}"]}))
+        route.trunk(f"S1{side}", x, [load_s1_track, stage_gates,
+                                     *quad_tracks["lower"][f"S1{side}"],
+                                     *quad_tracks["upper"][f"S1{side}"]])
         canvas.box("Metal3", x - TRUNK_WIDTH / 2, 9.0, x + TRUNK_WIDTH / 2, landing)
 
         # Pad the stacks' Metal4 out to the minimum area (M4.d).
@@ -125,11 +197,11 @@ def draw(canvas):
 
     # label the ports
     canvas.label("VSS", "Metal1", 0.0, 0.6)
-    canvas.label("VDD", "Metal1", 0.0, 23.9)
+    canvas.label("VDD", "Metal1", 0.0, sources_upper + 2.5)
     canvas.label("CMFB", "Metal2", 0.0, n1.y1 - PAD)
     canvas.label("NBIAS", "Metal2", -4.0, n1.y2 + PAD)
-    canvas.label("INP", "Metal2", 0.0, pair.y2 + PAD)
-    canvas.label("INN", "Metal2", 0.0, pair.y1 - PAD)
+    canvas.label("INP", "Metal2", sum(lower.gates[1]) / 2, lower_pads["INP"])
+    canvas.label("INN", "Metal2", sum(lower.gates[4]) / 2, lower_pads["INN"])
     canvas.label("PBIAS", "Metal2", 1.0, sources_upper + 1.0 + PAD)
     for side, sign in (("P", -1), ("N", 1)):
         canvas.label(f"S1{side}", "Metal3", sign * s1_trunk, 20.0)
