@@ -167,28 +167,33 @@ class Router:
         self.canvas = canvas
         self.tracks = defaultdict(list)
 
-    def row(self, model, l, finger, x, y, strips, gates, tracks, rails=None, top=()):
+    def row(self, model, l, finger, x, y, strips, gates, tracks, rails=None, top=(), far=None):
         """Place one PCell with a net for each strip and each finger, and wire it.
 
-        A strip whose net is in tracks gets a Via1 at that height, one in rails only a Metal1
-        extension. Gates whose net is in top have their pads above the row, the others below.
-        A finger on the same net as both its strips is a dummy, tied on Metal1."""
+        A strip whose net is in tracks gets a Via1 at that height (or at each of a tuple of
+        heights), one in rails only a Metal1 extension. Gates whose net is in top have their
+        pads above the row, the others below; far is an optional (net, depth) whose pads lie
+        that much further out, so that two gate nets can pass each other on Metal2. A finger
+        on the same net as both its strips is a dummy, tied on Metal1."""
         canvas = self.canvas
         rails = rails or {}
         device = canvas.mos(model, finger * len(gates), l, len(gates), x, y)
         reach = defaultdict(list)
+        self.pads = {}
 
         # contact each finger at its pad row
         for k, net in enumerate(gates):
             x1, x2 = device.gates[k]
             middle = (x1 + x2) / 2
             dummy = strips[k] == strips[k + 1] == net
+            depth = PAD + (far[1] if far and net == far[0] else 0.0)
             if net in top or (dummy and "dummy" in top):
-                pad = device.y2 + PAD
+                pad = device.y2 + depth
                 canvas.box("GatPoly", x1, device.y2, x2, pad + 0.15)
             else:
-                pad = device.y1 - PAD
+                pad = device.y1 - depth
                 canvas.box("GatPoly", x1, pad - 0.15, x2, device.y1)
+            self.pads[net] = pad
             if dummy:
                 canvas.via("GatPoly", "Metal1", middle, pad)
                 canvas.box("Metal1", device.strips[k][0], pad - BAR_WIDTH / 2,
@@ -205,8 +210,8 @@ class Router:
         for k, net in enumerate(strips):
             x1, x2 = device.strips[k]
             middle = (x1 + x2) / 2
-            if net in tracks:
-                height = tracks[net]
+            heights = tracks.get(net, ())
+            for height in heights if isinstance(heights, tuple) else (heights,):
                 canvas.via("Metal1", "Metal2", middle, height)
                 self.tracks[(net, height)].append(middle)
                 reach[k].append(height + (0.105 if height > device.y2 else -0.105))

@@ -1,53 +1,10 @@
 """Two-stage amplifier layout"""
 
-from collections import defaultdict
-
-from layout.draw import BAR_WIDTH, PAD, TRUNK_WIDTH, Router, span
+from layout.draw import PAD, TRUNK_WIDTH, Router, span
 
 # input pair fingers, and how much further the second pad row lies from the active edge (um)
 FINGER, LENGTH = 5.0, 2.0
 FAR = 0.6
-
-
-def quad_row(canvas, route, y, strips, gates, tracks, far):
-    """One row of the input quad, centred on x = 0, with every gate pad below the row.
-
-    Gates on the net far get their pads FAR lower, so two nets can pass each other on Metal2
-    under one row. tracks maps a net to the heights of its Metal2 tracks. A finger on the same
-    net as both its strips is a dummy, tied on Metal1. Returns the device and the pad height
-    of each net."""
-    ng = len(gates)
-    device = canvas.mos("pmos", FINGER * ng, LENGTH, ng, -span(ng, LENGTH) / 2, y)
-    reach = defaultdict(list)
-    pads = {}
-
-    # contact each finger at its pad
-    for k, net in enumerate(gates):
-        x1, x2 = device.gates[k]
-        middle = (x1 + x2) / 2
-        pad = pads[net] = device.y1 - PAD - (FAR if net == far else 0.0)
-        canvas.box("GatPoly", x1, pad - 0.15, x2, device.y1)
-        if strips[k] == strips[k + 1] == net:
-            canvas.via("GatPoly", "Metal1", middle, pad)
-            canvas.box("Metal1", device.strips[k][0], pad - BAR_WIDTH / 2,
-                       device.strips[k + 1][1], pad + BAR_WIDTH / 2)
-            reach[k].append(pad)
-            reach[k + 1].append(pad)
-        else:
-            # Widen the stack's Metal1 to the minimum area (M1.d), which its own pad misses.
-            canvas.via("GatPoly", "Metal2", middle, pad)
-            canvas.box("Metal1", middle - 0.18, pad - 0.13, middle + 0.18, pad + 0.13)
-            route.tracks[(net, pad)].append(middle)
-
-    # drop each strip onto its track, and the dummies' strips to their bars
-    for k, net in enumerate(strips):
-        x1, x2 = device.strips[k]
-        for height in tracks.get(net, ()):
-            canvas.via("Metal1", "Metal2", (x1 + x2) / 2, height)
-            route.tracks[(net, height)].append((x1 + x2) / 2)
-        for height in reach[k]:
-            canvas.box("Metal1", x1, height, x2, device.y1)
-    return device, pads
 
 
 def draw(canvas):
@@ -103,14 +60,17 @@ def draw(canvas):
 
     # place the input pair as a common-centroid quad, B A over A B, with dummies at the row ends
     # Each device has its far pads under one row, and its two Metal2 drain tracks are equal.
-    lower, lower_pads = quad_row(canvas, route, quad_lower,
-                                 ["TAIL", "TAIL", "S1P", "TAIL", "S1N", "TAIL", "TAIL"],
-                                 ["TAIL", "INP", "INP", "INN", "INN", "TAIL"],
-                                 quad_tracks["lower"], far="INN")
-    upper, upper_pads = quad_row(canvas, route, quad_upper,
-                                 ["TAIL", "TAIL", "S1N", "TAIL", "S1P", "TAIL", "TAIL"],
-                                 ["TAIL", "INN", "INN", "INP", "INP", "TAIL"],
-                                 quad_tracks["upper"], far="INP")
+    left = -span(6, LENGTH) / 2
+    lower = route.row("pmos", LENGTH, FINGER, left, quad_lower,
+                      ["TAIL", "TAIL", "S1P", "TAIL", "S1N", "TAIL", "TAIL"],
+                      ["TAIL", "INP", "INP", "INN", "INN", "TAIL"],
+                      quad_tracks["lower"], far=("INN", FAR))
+    lower_pads = route.pads
+    upper = route.row("pmos", LENGTH, FINGER, left, quad_upper,
+                      ["TAIL", "TAIL", "S1N", "TAIL", "S1P", "TAIL", "TAIL"],
+                      ["TAIL", "INN", "INN", "INP", "INP", "TAIL"],
+                      quad_tracks["upper"], far=("INP", FAR))
+    upper_pads = route.pads
 
     # cross the inputs on Metal3 over the two middle fingers
     inputs = {"INP": sum(lower.gates[2]) / 2, "INN": sum(lower.gates[3]) / 2}
