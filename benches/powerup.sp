@@ -11,11 +11,16 @@
 .csparam tranrel={tran_reltol}
 
 * The run has two stages. The first simulates power-up with the logic co-simulated. The
-* second is parsed again without it, because a co-simulation cannot run twice, and solves
-* a separate reference channel at the final code.
-.param stage=1
-.param line0=0 line1=0 line2=0 line3=0 line4=0 line5=0 line6=0 line7=0 line8=0 line9=0 line10=0 line11=0 line12=0 line13=0 line14=0 line15=0
-.param line16=0 line17=0 line18=0 line19=0 line20=0 line21=0 line22=0 line23=0 line24=0 line25=0 line26=0 line27=0 line28=0 line29=0 line30=0
+* second is parsed again without the logic, because a co-simulation cannot run twice, and
+* solves the same channel at the final code. Mismatch draws follow the netlist's order, so
+* the channel comes first and is the same instance in both stages.
+.param stage=1 code=16
+
+* channel, host loads and reference
+Xanalog vdd 0 vref preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half cmp outp outn vsense postherm_analog
+Xload 0 outp outn done host_load
+Xhost vref 0 host_reference
 
 .if (stage == 1)
 
@@ -25,81 +30,55 @@ VRST rst_src 0 pwl(0 0 {trelease} 0 {trelease+20n} {vdd})
 RRST rst_src rst_n 10k
 VCLK clk_src 0 pulse(0 {vdd} 7u 20n 20n 15.24u 30.52u)
 RCLK clk_src clk 10k
-Xhost vref 0 host_reference
 
-* channel with its logic, and the ADC sampling capacitors
-XDUT vdd 0 vref clk rst_n outp outn done postherm
-XCLP outp 0 cap_cmim w=36.5e-6 l=36.5e-6
-XCLN outn 0 cap_cmim w=36.5e-6 l=36.5e-6
+* logic
+Xlogic vdd 0 clk rst_n cmp preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half done cal_logic
 
 .else
 
-* reference channel at the final code
+* run mode at the final code, through the same line drivers
 VSUP vdd 0 {vdd}
-Xhost vref 0 host_reference
-VLINE0 line0 0 {line0}
-VLINE1 line1 0 {line1}
-VLINE2 line2 0 {line2}
-VLINE3 line3 0 {line3}
-VLINE4 line4 0 {line4}
-VLINE5 line5 0 {line5}
-VLINE6 line6 0 {line6}
-VLINE7 line7 0 {line7}
-VLINE8 line8 0 {line8}
-VLINE9 line9 0 {line9}
-VLINE10 line10 0 {line10}
-VLINE11 line11 0 {line11}
-VLINE12 line12 0 {line12}
-VLINE13 line13 0 {line13}
-VLINE14 line14 0 {line14}
-VLINE15 line15 0 {line15}
-VLINE16 line16 0 {line16}
-VLINE17 line17 0 {line17}
-VLINE18 line18 0 {line18}
-VLINE19 line19 0 {line19}
-VLINE20 line20 0 {line20}
-VLINE21 line21 0 {line21}
-VLINE22 line22 0 {line22}
-VLINE23 line23 0 {line23}
-VLINE24 line24 0 {line24}
-VLINE25 line25 0 {line25}
-VLINE26 line26 0 {line26}
-VLINE27 line27 0 {line27}
-VLINE28 line28 0 {line28}
-VLINE29 line29 0 {line29}
-VLINE30 line30 0 {line30}
+Xlines vdd 0 0 preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half done run_lines code={code}
+
 * The divider node floats on gate leakage alone; start Newton near its balance point.
-.nodeset v(xref.xcore.vg)={0.44*vdd}
-XREF vdd 0 vref line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15
-+ line16 line17 line18 line19 line20 line21 line22 line23 line24 line25 line26 line27 line28 line29 line30 refp refn refsense sensing
+.nodeset v(xanalog.xcore.vg)={0.5*vdd}
 
 .endif
 
+* Lower gmin to 0.1 pS and shunt every node with the same conductance, so that the last step of
+* gmin stepping solves the matrix of the step before it. Against the kit's default gmin this
+* moves the output by at most 0.03 mV (0.01 C).
+.option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 gmin=1e-13 rshunt=1e13
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * ramp, calibration and run to 3 ms
-option method=gear reltol=$&tranrel vntol=1e-9 abstol=1e-12
-tran 1u 3m
+option method=gear reltol=$&tranrel
+* The supply starts at 0 V, so every node starts at 0 V (uic). An operating point there has
+* nothing to solve, and at ss_cold in some mismatch samples its near-empty matrix was singular.
+tran 1u 3m uic
 wrdata powerup.dat v(outp) v(outn) v(done) i(vsup)
 
-* final code
+* final code, counted from the thermometer lines
 let last = length(time) - 1
 let code = 0
 foreach line 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  let level = v(xdut.t$line)[last]
-  alterparam line$line = $&level
-  let code = code + (level gt vsupply / 2)
+  let code = code + (v(t$line)[last] gt vsupply / 2)
 end
 echo "code = $&code"
 
-* reference channel: operating point and slope
-alterparam stage = 0
+* same channel at the final code: operating point and slope
+alterparam stage = 2
+alterparam code = $&code
 reset
-option reltol=1e-5 itl1=500 pivrel=1e-2
-dc temp 70 0 -1
-wrdata reference.dat v(refp) v(refn)
+* The transient runs on the sparse solver and the operating points on KLU, which
+* solve at every corner and crossing. A reset drops options set here, so KLU is set after each.
+option klu
+dc temp 0 70 1
+wrdata reference.dat v(outp) v(outn) v(vref)
 .endc
 .end

@@ -1,24 +1,27 @@
 * loop stability
+.include cells/line_drivers.spice
 .include benches/sensing.spice
 .include benches/host.spice
 
-* supply, reference and mid-scale code
+* supply and reference
 VSUP vdd 0 {vdd}
 Xhost vref 0 host_reference
-VCODEHI codehi 0 {vdd}
 
 * core and channel blocks in run mode, with the amplifier outputs brought out
-Xcore vdd 0 0 vsense sense_core
-Xbias vdd 0 0 pbias nbias bias
+Xcore vdd 0 preset vsense sense_core
+Xbias vdd 0 preset pbias nbias bias
 Xota vdd 0 vxn vxp amp_p amp_n cmfb pbias nbias s1p s1n ota
 Xcmfb vdd 0 outp outn vref cmfb pbias cmfb
 Xfeedback vinp vrefr vxp vxn fbp fbn 0 feedback
-Xdac vdd 0 codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd s1p s1n nbias trim_dac
-Xswitch vdd 0 0 0 vsense vref vinp vrefr vxp vxn fbp fbn s1p s1n outp outn cal_switch
-Xcomparator vdd 0 outp outn 0 0 cmp comparator
-XCLP outp 0 cap_cmim w=36.5e-6 l=36.5e-6
-XCLN outn 0 cap_cmim w=36.5e-6 l=36.5e-6
+Xdac vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half s1p s1n nbias trim_dac
+Xswitch vdd 0 cal eq vsense vref vinp vrefr vxp vxn fbp fbn s1p s1n outp outn cal_switch
+Xcomparator vdd 0 outp outn strobe eq cmp comparator
+Xload 0 outp outn done host_load
+
+* control lines at mid-scale code
+Xlines vdd 0 0 preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half done run_lines code=16
 
 * Both loops are broken at the amplifier outputs by zero-valued probes, so the operating
 * point is untouched. Voltage and current injection are combined after the runs.
@@ -27,9 +30,12 @@ VZN outn amp_n dc 0 ac 0
 IZP 0 outp dc 0 ac 0
 IZN 0 outn dc 0 ac 0
 
-.option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 klu
+* Lower gmin to 0.1 pS and shunt every node with the same conductance, so that the last step of
+* gmin stepping solves the matrix of the step before it. Against the kit's default gmin this
+* moves the output by at most 0.03 mV (0.01 C).
+.option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 klu gmin=1e-13 rshunt=1e13
 * The divider node floats on gate leakage alone; start Newton near its balance point.
-.nodeset v(xcore.vg)={0.44*vdd}
+.nodeset v(xcore.vg)={0.5*vdd}
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,29 +1,34 @@
 * supply step
 .include cells/channel.spice
+.include cells/line_drivers.spice
+.include cells/postherm.spice
 .include benches/sensing.spice
 .include benches/host.spice
 .param tstep=20u
 
-* supply with a 20 mV step, reference and mid-scale code
+* supply with a 20 mV step, reference and channel at mid-scale code
 VSUP vdd 0 pwl(0 {vdd} {tstep} {vdd} {tstep+1u} {vdd+0.02})
 Xhost vref 0 host_reference
-VCODEHI codehi 0 {vdd}
-XDUT vdd 0 vref codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi codehi
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 outp outn vsense sensing
+XDUT vdd 0 vref outp outn vsense sensing code=16
 
-.option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 pivrel=1e-2
+* Lower gmin to 0.1 pS and shunt every node with the same conductance, so that the last step of
+* gmin stepping solves the matrix of the step before it. Against the kit's default gmin this
+* moves the output by at most 0.03 mV (0.01 C).
+.option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 pivrel=1e-2 gmin=1e-13 rshunt=1e13
 * The divider node floats on gate leakage alone; start Newton near its balance point.
-.nodeset v(xdut.xcore.vg)={0.44*vdd}
+.nodeset v(xdut.xanalog.xcore.vg)={0.5*vdd}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* slope for the conversion to C
-dc temp 45 30 -1
-wrdata slope.dat v(outp) v(outn)
+* slope for the conversion to C, on KLU
+option klu
+dc temp 0 45 1
+wrdata slope.dat v(outp) v(outn) v(vref)
 
-* step, read after five divider time constants
+* step, read after five divider time constants, on the sparse solver again after the reset
+reset
 option method=gear reltol=1e-4
 tran 2u 3.5m
 wrdata step.dat v(outp) v(outn)

@@ -15,6 +15,10 @@ BAND_C = 0.1
 # output-referred offset divided by the noise gain 1 + R2/R1
 NOISE_GAIN = 5.0
 
+# The CMFB holds the output common mode within 13 mV of VREF at every corner and crossing, so a
+# solution farther off is a false operating point that Newton stopped on without an error.
+COMMON_MODE_LIMIT = 0.03
+
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
@@ -47,6 +51,15 @@ def supply_voltage():
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
 
 
+def check_common_mode(data, label):
+    """Refuse DC solutions whose output common mode is far from VREF."""
+    offset = (column(data, "v(outp)") + column(data, "v(outn)")) / 2 - column(data, "v(vref)")
+    worst = float(np.max(np.abs(offset)))
+    if worst > COMMON_MODE_LIMIT:
+        raise MeasureError(f"{label}: output common mode {worst * 1e3:.1f} mV from VREF, "
+                           "a false operating point")
+
+
 def check_log(folder):
     """Refuse a run whose operating point fell back to a transient one."""
     log = folder / "run.log"
@@ -63,6 +76,7 @@ def sweep(folder):
     vsense = column(data, "v(vsense)")
     vref = column(data, "v(vref)")
     vdd = supply_voltage()
+    check_common_mode(data, "sweep")
 
     # output line and its bow
     slope, deviation = measure.slope_and_nonlinearity(temperature, outp - outn)
@@ -93,9 +107,10 @@ def stability(folder):
 
 
 def _reference(folder):
-    """DC operating point of the reference channel at the final code, and its slope."""
+    """DC operating point of the same channel at the final code, and its slope."""
     temperature, data = rising(measure.read_wrdata(folder / "reference.dat"))
-    vod = column(data, "v(refp)") - column(data, "v(refn)")
+    check_common_mode(data, "reference")
+    vod = column(data, "v(outp)") - column(data, "v(outn)")
     slope, _ = measure.slope_and_nonlinearity(temperature, vod)
     corner_temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not np.isfinite(corner_temperature):
@@ -135,6 +150,17 @@ def powerup(folder):
     emit("power_uw", (power + logic_estimate) * 1e6)
 
 
+def _code_point(folder, name):
+    """Code and input-referred run-mode residual of one operating point."""
+    _, point = scale_and_columns(measure.read_wrdata(folder / f"{name}.dat"))
+    check_common_mode(point, name)
+    code = column(point, "code")[-1]
+    if code != round(code) or not 0 <= code <= 31:
+        raise MeasureError(f"{name}: code {code} is not a 5-bit code")
+    residual = (column(point, "v(outp)")[-1] - column(point, "v(outn)")[-1]) / NOISE_GAIN
+    return int(round(code)), residual
+
+
 def calibration(folder):
     time, data = scale_and_columns(measure.read_wrdata(folder / "calibration.dat"))
     vod = column(data, "v(outp)") - column(data, "v(outn)")
@@ -146,9 +172,29 @@ def calibration(folder):
     # operating points of the same sample at the final code and at mid-scale
     for name, label in (("final_code", "offset_final_dc"), ("mid_scale", "offset_before")):
         _, point = scale_and_columns(measure.read_wrdata(folder / f"{name}.dat"))
+        check_common_mode(point, name)
         vod_point = column(point, "v(outp)")[-1] - column(point, "v(outn)")[-1]
         emit(f"{label}_mv", abs(vod_point) / NOISE_GAIN * 1e3)
         emit(f"{label}_signed_mv", vod_point / NOISE_GAIN * 1e3)
+
+    # ideal code among the final code and its neighbours
+    found, residual = _code_point(folder, "final_code")
+    residuals = {found: residual}
+    for name, step in (("code_below", -1), ("code_above", 1)):
+        if not 0 <= found + step <= 31:
+            continue
+        code, value = _code_point(folder, name)
+        if code != found + step:
+            raise MeasureError(f"{name}: code {code} does not neighbour the final code {found}")
+        residuals[code] = value
+    if len(residuals) < 2:
+        raise MeasureError("no neighbouring code was solved")
+    ideal = min(residuals, key=lambda code: abs(residuals[code]))
+    step = (max(residuals.values()) - min(residuals.values())) / (max(residuals) - min(residuals))
+    emit("ideal_code", ideal)
+    emit("code_error", found - ideal)
+    emit("lsb_mv", step * 1e3)
+    emit("residual_lsb", residual / step)
 
     # each decision beside the sign of the output at its strobe
     decisions = measure.strobe_decisions(time, vod, column(data, "v(strobe)"),
@@ -162,14 +208,76 @@ def calibration(folder):
     emit("decisions_against_sign", disagree)
 
 
+def transitions(folder):
+    """Run-mode residuals either side of the 01000 and 10000 transitions."""
+    residuals = {}
+    for code in (7, 8, 15, 16):
+        found, residual = _code_point(folder, f"code_{code}")
+        if found != code:
+            raise MeasureError(f"code_{code}: the file holds code {found}")
+        residuals[code] = residual
+        emit(f"residual_code{code}_mv", residual * 1e3)
+
+    # Zero balance puts both codes equally far from zero, so the ideal code changes there.
+    emit("balance_01000_mv", (residuals[7] + residuals[8]) / 2 * 1e3)
+    emit("balance_10000_mv", (residuals[15] + residuals[16]) / 2 * 1e3)
+
+
 def noise(folder):
     temperature, data = rising(measure.read_wrdata(folder / "slope.dat"))
+    check_common_mode(data, "slope")
     slope, _ = measure.slope_and_nonlinearity(
         temperature, column(data, "v(outp)") - column(data, "v(outn)"))
     frequency, spectrum = scale_and_columns(measure.read_wrdata(folder / "noise.dat"))
     rms = measure.integrated_noise(frequency, column(spectrum, "onoise_spectrum"))
     emit("noise_uv_rms", rms * 1e6)
     emit("noise_c_rms", rms / abs(slope))
+
+
+def brownout(folder):
+    time, data = scale_and_columns(measure.read_wrdata(folder / "brownout.dat"))
+    vod = column(data, "v(outp)") - column(data, "v(outn)")
+    done = column(data, "v(done)")
+    supply = column(data, "v(vdd)")
+    vdd = supply_voltage()
+    target, slope = _reference(folder)
+    band = BAND_C * abs(slope)
+    emit("reference_vod_mv", target * 1e3)
+    emit("final_vod_mv", vod[-1] * 1e3)
+
+    # dip after the ramp: its lowest point, and where the supply leaves and regains its level
+    full = supply >= vdd - 1e-3
+    if not np.any(full):
+        raise MeasureError("the supply never reaches its level")
+    ramped = int(np.nonzero(full)[0][0])
+    lowest = ramped + int(np.argmin(supply[ramped:]))
+    if full[lowest] or not np.any(full[lowest:]):
+        raise MeasureError("no supply dip between two full-supply stretches")
+    dip_start = time[np.nonzero(full[:lowest])[0][-1]]
+    back = time[lowest + np.nonzero(full[lowest:])[0][0]]
+    emit("supply_low_v", supply[lowest])
+    emit("dip_ms", (back - dip_start) * 1e3)
+    if measure.first_rise(time, np.where(time <= dip_start, done, 0.0), vdd / 2) is None:
+        raise MeasureError("DONE never rose before the dip, so the channel had not calibrated")
+
+    # settling after the supply's return
+    after = time >= back
+    settled = measure.settle_time(time[after], vod[after], target, band)
+    if settled is None:
+        print(f"note: the output is still outside the band at {time[-1] * 1e3:.3g} ms")
+        settled = time[-1]
+    emit("settle_ms", (settled - back) * 1e3)
+
+    # DONE again, and the output error then
+    if done[after][0] > vdd / 2:
+        print("note: DONE is already high when the supply returns")
+        done_at = back
+    else:
+        done_at = measure.first_rise(time[after], done[after], vdd / 2)
+        if done_at is None:
+            raise MeasureError("DONE never rose after the dip")
+    emit("done_ms", (done_at - back) * 1e3)
+    emit("done_error_c", abs(measure.value_at(time, vod, done_at) - target) / abs(slope))
 
 
 def startup(folder):
@@ -193,6 +301,7 @@ def startup(folder):
 
 def supply(folder):
     temperature, data = rising(measure.read_wrdata(folder / "slope.dat"))
+    check_common_mode(data, "slope")
     slope, _ = measure.slope_and_nonlinearity(
         temperature, column(data, "v(outp)") - column(data, "v(outn)"))
     time, step = scale_and_columns(measure.read_wrdata(folder / "step.dat"))
@@ -208,6 +317,8 @@ BENCHES = {
     "stability": stability,
     "powerup": powerup,
     "calibration": calibration,
+    "transitions": transitions,
+    "brownout": brownout,
     "noise": noise,
     "startup": startup,
     "supply": supply,

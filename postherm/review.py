@@ -1,13 +1,15 @@
 """Design-review runs"""
 
 import datetime
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from postherm.blocks import ROOT, run
 
-USAGE = "usage: python3 -m postherm.review OUTPUT.md"
+USAGE = ("usage: python3 -m postherm.review OUTPUT.md [FINDING ...]\n"
+         "(runs under $REVIEW_OUT, default build/review)")
 
 CONFIG = "signoff/postherm.toml"
 
@@ -27,9 +29,20 @@ RUNS = [
 ]
 
 
+# calibration either side of a trim transition: corners, transitions (lower code), offset in mV
+BOUNDARY_CORNERS = ["ss_cold", "ff_hot"]
+TRANSITIONS = {"10000": 15, "01000": 7}
+BOUNDARY_OFFSET_MV = 0.1
+
+# secant search for a transition's injected current
+BALANCE_TOLERANCE_MV = 1e-3
+SEARCH_STEPS = 8
+
+
 def simulate(run):
     _, bench, corner, settings = run
-    out = f"build/review/{bench}_{corner}_{settings.replace('=', '_') or 'default'}"
+    folder = os.environ.get("REVIEW_OUT", "build/review")
+    out = f"{folder}/{bench}_{corner}_{settings.replace('=', '_') or 'default'}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
     if settings:
         command += ["--at", settings]
@@ -47,6 +60,81 @@ def simulate(run):
     if not values:
         print(f"  no figures: {first or result.stderr.strip()}")
     return values
+
+
+def transition_current(balance, name, first=0.0, second=1e-9):
+    """Injected current at which the run-mode residuals either side of a transition balance,
+    and the balance's slope in mV per A, by secant steps on balance(current)."""
+    points = [(first, balance(first, name)), (second, balance(second, name))]
+    for _ in range(SEARCH_STEPS):
+        (current_a, value_a), (current_b, value_b) = points[-2:]
+        if value_b == value_a:
+            raise ValueError(f"transition {name}: the balance does not move with the current")
+        slope = (value_b - value_a) / (current_b - current_a)
+        if abs(value_b) <= BALANCE_TOLERANCE_MV:
+            return current_b, slope
+        current = current_b - value_b / slope
+        points.append((current, balance(current, name)))
+    raise ValueError(f"transition {name}: no balance within {BALANCE_TOLERANCE_MV} mV "
+                     f"after {SEARCH_STEPS} steps")
+
+
+def boundary_runs(corners=BOUNDARY_CORNERS):
+    """Calibration runs with the offset 0.1 mV either side of each transition.
+
+    Returns rows of (corner, transition, side in mV, injected current, figures)."""
+    rows = []
+    for corner in corners:
+        balances = {}
+
+        def balance(current, name):
+            if current not in balances:
+                balances[current] = simulate(("R3", "transitions", corner, f"ioffset={current:.6g}"))
+            value = balances[current].get(f"balance_{name}_mv")
+            if value is None:
+                raise ValueError(f"transitions at {corner}, ioffset {current:.6g}: no balance_{name}_mv")
+            return value
+
+        jobs = []
+        for name in TRANSITIONS:
+            try:
+                current, slope = transition_current(balance, name)
+            except ValueError as error:
+                print(f"  {error}")
+                rows.append((corner, name, None, None, {}))
+                continue
+            for side in (BOUNDARY_OFFSET_MV, -BOUNDARY_OFFSET_MV):
+                jobs.append((corner, name, side, current + side / slope))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            results = list(pool.map(lambda job: simulate(
+                ("R3", "calibration", job[0], f"ioffset={job[3]:.6g}")), jobs))
+        rows += [job + (figures,) for job, figures in zip(jobs, results)]
+    return rows
+
+
+def boundary_verdicts(rows):
+    """One verdict a run: the found code must be the ideal code, and the two sides of a
+    transition must have its two codes as their ideal codes."""
+    verdicts = []
+    ideal_by_transition = {}
+    for corner, name, side, _, figures in rows:
+        if side is None:
+            verdicts.append(f"R3 {corner} {name}: not decided, the transition was not found")
+            continue
+        label = f"R3 {corner} {name} {side:+.1f} mV"
+        found, ideal = figures.get("code"), figures.get("ideal_code")
+        if found is None or ideal is None:
+            verdicts.append(f"{label}: not decided, the run printed no code or ideal_code")
+            continue
+        ideal_by_transition.setdefault((corner, name), set()).add(int(ideal))
+        verdict = "holds" if found == ideal else "misses"
+        verdicts.append(f"{label}: found code {int(found)}, ideal code {int(ideal)}, {verdict}")
+    for (corner, name), ideals in ideal_by_transition.items():
+        low = TRANSITIONS[name]
+        if ideals != {low, low + 1}:
+            verdicts.append(f"R3 {corner} {name}: not decided, the ideal codes either side are "
+                            f"{sorted(ideals)} rather than {low} and {low + 1}")
+    return verdicts
 
 
 def single_segment():
@@ -118,28 +206,48 @@ def compare(results):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) < 2:
         print(USAGE, file=sys.stderr)
         return 2
+    findings = set(argv[2:])
+    selected = [run for run in RUNS if not findings or run[0] in findings]
     with ThreadPoolExecutor(max_workers=4) as pool:
-        results = list(pool.map(simulate, RUNS))
+        results = list(pool.map(simulate, selected))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
 
     lines = ["# Design-review runs", "",
              f"Runs made by `make review`, through `signoff sim` and the block-bench runner, on commit {commit}, "
-             f"{datetime.date.today().isoformat()}, on the schematics.", "",
+             f"{datetime.date.today().isoformat()}. Channel benches run through `signoff sim` with "
+             "ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics; "
+             "block benches run on the schematics.", "",
              "| finding | bench | corner | setting | figures |", "|---|---|---|---|---|"]
-    for (finding, bench, corner, settings), values in zip(RUNS, results):
+    for (finding, bench, corner, settings), values in zip(selected, results):
         shown = ", ".join(f"{name} {value:.5g}" for name, value in values.items()
                           if not name.startswith("bit")) or "no figures"
         lines.append(f"| {finding} | {bench} | {corner} | {settings or 'default'} | {shown} |")
-    segments = single_segment()
-    for corner, values in segments.items():
-        shown = ", ".join(f"{name} {values[name]:.5g}" for name in ("pm_dm_deg", "pm_cm_deg", "ugf_dm_khz")
-                          if name in values) or "no figures"
-        lines.append(f"| R8 | ota_loop block bench, single=1 | {corner} | one segment | {shown} |")
-    verdicts = compare(results) + margin_verdicts(segments)
+    verdicts = compare(results) if not findings else []
+
+    # calibration either side of the trim transitions
+    if not findings or "R3" in findings:
+        rows = boundary_runs()
+        for corner, name, side, current, figures in rows:
+            if side is None:
+                continue
+            shown = ", ".join(f"{key} {figures[key]:.5g}" for key in
+                              ("code", "ideal_code", "offset_final_dc_signed_mv", "lsb_mv")
+                              if key in figures) or "no figures"
+            lines.append(f"| R3 | calibration | {corner} | {name} {side:+.1f} mV, "
+                         f"ioffset={current:.4g} | {shown} |")
+        verdicts += boundary_verdicts(rows)
+
+    if not findings or "R8" in findings:
+        segments = single_segment()
+        for corner, values in segments.items():
+            shown = ", ".join(f"{name} {values[name]:.5g}" for name in ("pm_dm_deg", "pm_cm_deg", "ugf_dm_khz")
+                              if name in values) or "no figures"
+            lines.append(f"| R8 | ota_loop block bench, single=1 | {corner} | one segment | {shown} |")
+        verdicts += margin_verdicts(segments)
     lines += ["", "## Verdicts", ""] + [f"- {verdict}" for verdict in verdicts] + [""]
     with open(argv[1], "w") as handle:
         handle.write("\n".join(lines))

@@ -53,6 +53,36 @@ def test_sweep_with_swapped_outputs_gives_a_negative_slope(folder, capsys):
     assert figures(capsys)["slope_mv_per_c"] == pytest.approx(-1.5, rel=1e-6)
 
 
+def write_sweep_with_common_mode(folder, common_mode):
+    temperature = np.arange(0, 71, 1.0)
+    vod = 1.5e-3 * (temperature - 37)
+    write(folder / "sweep.dat", ["temp-sweep", "v(outp)", "v(outn)", "v(vsense)", "v(vref)"],
+          [temperature, 0.2 + common_mode + vod / 2, 0.2 + common_mode - vod / 2,
+           0.2 - 0.4e-3 * (temperature - 37), np.full_like(vod, 0.2)])
+
+
+@pytest.mark.parametrize("common_mode", [0.025, -0.025])
+def test_sweep_near_vref_is_taken(folder, capsys, common_mode):
+    write_sweep_with_common_mode(folder, common_mode)
+    assert post.main(["post", "sweep", str(folder)]) == 0
+    assert figures(capsys)["slope_mv_per_c"] == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("common_mode", [0.035, -0.035])
+def test_sweep_far_from_vref_is_a_false_operating_point(folder, common_mode):
+    write_sweep_with_common_mode(folder, common_mode)
+    assert post.main(["post", "sweep", str(folder)]) == 1
+
+
+def test_reference_far_from_vref_is_refused(folder):
+    write_reference(folder)
+    data = post.measure.read_wrdata(folder / "reference.dat")
+    write(folder / "reference.dat", ["temp-sweep", "v(outp)", "v(outn)", "v(vref)"],
+          [data["temp-sweep"], data["v(outp)"] + 0.16, data["v(outn)"] + 0.16, data["v(vref)"]])
+    write_brownout(folder)
+    assert post.main(["post", "brownout", str(folder)]) == 1
+
+
 def test_stability_margins(folder, capsys):
     frequency = np.logspace(-1, 8, 500)
     s = 1j * frequency
@@ -79,8 +109,8 @@ def two_pole_margin(gain, pole1, pole2):
 def test_powerup_settles_against_the_reference(folder, capsys):
     temperature = np.arange(70, -1, -1.0)
     reference = 1.5e-3 * (temperature - 37) + 0.001
-    write(folder / "reference.dat", ["temp-sweep", "v(refp)", "v(refn)"],
-          [temperature, 0.2 + reference / 2, 0.2 - reference / 2])
+    write(folder / "reference.dat", ["temp-sweep", "v(outp)", "v(outn)", "v(vref)"],
+          [temperature, 0.2 + reference / 2, 0.2 - reference / 2, np.full_like(temperature, 0.2)])
     time = np.linspace(0, 3e-3, 3001)
     # output reaches 1 mV at 0.5 ms, then decays into the 0.15 mV band with a 0.1 ms constant
     vod = np.where(time < 0.5e-3, -0.05, 0.001 + 0.01 * np.exp(-(time - 0.5e-3) / 1e-4))
@@ -97,7 +127,17 @@ def test_powerup_settles_against_the_reference(folder, capsys):
     assert result["done_error_c"] < 0.1
 
 
-def test_calibration_offset_and_decisions(folder, capsys):
+def write_point(folder, name, vod, code=None):
+    header = ["v-sweep", "v(outp)", "v(outn)", "v(vref)"]
+    columns = [np.array([0.0]), np.array([0.2 + vod]), np.array([0.2]), np.array([0.2])]
+    if code is not None:
+        header.append("code")
+        columns.append(np.array([float(code)]))
+    write(folder / f"{name}.dat", header, columns)
+
+
+def write_calibration(folder, final_code, residuals_mv):
+    """Calibration run data with run-mode residuals in mV at the final code and around it."""
     time = np.linspace(0, 1e-3, 10001)
     vod = np.where(time < 0.5e-3, np.where(time < 0.3e-3, 0.02, -0.03), 0.5e-3)
     strobe = np.where(((time > 0.2e-3) & (time < 0.25e-3)) | ((time > 0.4e-3) & (time < 0.45e-3)),
@@ -106,10 +146,14 @@ def test_calibration_offset_and_decisions(folder, capsys):
     write(folder / "calibration.dat",
           ["time", "v(outp)", "v(outn)", "v(strobe)", "v(cmp)", "v(cal)", "v(done)"],
           [time, 0.2 + vod / 2, 0.2 - vod / 2, strobe, cmp, 0 * time, 0 * time])
-    write(folder / "final_code.dat", ["v-sweep", "v(outp)", "v(outn)"],
-          [np.array([0.0]), np.array([0.20025]), np.array([0.2])])
-    write(folder / "mid_scale.dat", ["v-sweep", "v(outp)", "v(outn)"],
-          [np.array([0.0]), np.array([0.19]), np.array([0.2])])
+    write_point(folder, "mid_scale", -0.01)
+    for name, step in (("code_below", -1), ("final_code", 0), ("code_above", 1)):
+        if step in residuals_mv:
+            write_point(folder, name, residuals_mv[step] * 5e-3, final_code + step)
+
+
+def test_calibration_offset_and_decisions(folder, capsys):
+    write_calibration(folder, 15, {-1: -0.55, 0: 0.05, 1: 0.65})
     assert post.main(["post", "calibration", str(folder)]) == 0
     result = figures(capsys)
     assert result["offset_mv"] == pytest.approx(0.1, rel=1e-6)
@@ -118,6 +162,57 @@ def test_calibration_offset_and_decisions(folder, capsys):
     assert result["offset_before_signed_mv"] == pytest.approx(-2.0, rel=1e-6)
     assert result["bit4_cmp"] == 1 and result["bit3_cmp"] == 0
     assert result["decisions_against_sign"] == 0
+    assert result["ideal_code"] == 15 and result["code_error"] == 0
+    assert result["lsb_mv"] == pytest.approx(0.6, rel=1e-6)
+    assert result["residual_lsb"] == pytest.approx(0.05 / 0.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("residuals, ideal", [
+    ({-1: 0.1, 0: 0.7, 1: 1.3}, 14),
+    ({-1: -1.3, 0: -0.7, 1: -0.1}, 16),
+    ({-1: 1.3, 0: 0.7, 1: 0.1}, 16),
+    ({-1: -0.1, 0: -0.7, 1: -1.3}, 14),
+])
+def test_calibration_finds_a_better_neighbour_in_either_direction(folder, capsys, residuals, ideal):
+    write_calibration(folder, 15, residuals)
+    assert post.main(["post", "calibration", str(folder)]) == 0
+    result = figures(capsys)
+    assert result["ideal_code"] == ideal
+    assert result["code_error"] == 15 - ideal
+    assert result["lsb_mv"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_calibration_at_the_end_of_the_range(folder, capsys):
+    write_calibration(folder, 31, {-1: -0.7, 0: -0.1})
+    assert post.main(["post", "calibration", str(folder)]) == 0
+    assert figures(capsys)["ideal_code"] == 31
+
+
+def test_calibration_without_a_neighbour_fails(folder):
+    write_calibration(folder, 15, {-1: -0.55, 0: 0.05})
+    assert post.main(["post", "calibration", str(folder)]) == 1
+
+
+def test_calibration_with_a_wrong_neighbour_fails(folder):
+    write_calibration(folder, 15, {-1: -0.55, 0: 0.05, 1: 0.65})
+    write_point(folder, "code_above", 0.65 * 5e-3, 17)
+    assert post.main(["post", "calibration", str(folder)]) == 1
+
+
+def test_transition_balances(folder, capsys):
+    for code, residual_mv in ((7, -0.2), (8, 0.5), (15, 0.3), (16, 1.1)):
+        write_point(folder, f"code_{code}", residual_mv * 5e-3, code)
+    assert post.main(["post", "transitions", str(folder)]) == 0
+    result = figures(capsys)
+    assert result["residual_code8_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert result["balance_01000_mv"] == pytest.approx(0.15, rel=1e-6)
+    assert result["balance_10000_mv"] == pytest.approx(0.7, rel=1e-6)
+
+
+def test_transitions_refuse_a_mislabelled_code(folder):
+    for code in (7, 8, 15, 16):
+        write_point(folder, f"code_{code}", 0.0, 9 if code == 8 else code)
+    assert post.main(["post", "transitions", str(folder)]) == 1
 
 
 def test_a_transient_operating_point_is_refused(folder, capsys):
@@ -136,8 +231,8 @@ def test_unknown_bench_is_a_usage_error():
 def write_slope(folder, slope):
     temperature = np.arange(45, 29, -1.0)
     vod = slope * (temperature - 37)
-    write(folder / "slope.dat", ["temp-sweep", "v(outp)", "v(outn)"],
-          [temperature, 0.2 + vod / 2, 0.2 - vod / 2])
+    write(folder / "slope.dat", ["temp-sweep", "v(outp)", "v(outn)", "v(vref)"],
+          [temperature, 0.2 + vod / 2, 0.2 - vod / 2, np.full_like(vod, 0.2)])
 
 
 def test_noise_in_degrees(folder, capsys):
@@ -175,3 +270,69 @@ def test_startup_takes_the_slowest_node(folder, capsys):
     assert result["settle_vsense_ms"] == pytest.approx(0.1 * np.log(0.01 / 35e-6), abs=2e-3)
     assert result["settle_nbias_ms"] == pytest.approx(0.3, abs=2e-3)
     assert result["settle_ms"] == pytest.approx(result["settle_vsense_ms"])
+
+
+def write_reference(folder, offset=0.001, slope=1.5e-3):
+    temperature = np.arange(0, 71, 1.0)
+    reference = slope * (temperature - 37) + offset
+    write(folder / "reference.dat", ["temp-sweep", "v(outp)", "v(outn)", "v(vref)"],
+          [temperature, 0.2 + reference / 2, 0.2 - reference / 2, np.full_like(temperature, 0.2)])
+
+
+def write_brownout(folder, done_rises=2.3e-3, hold_done=False, dip=True):
+    time = np.linspace(0, 3e-3, 30001)
+    supply = np.interp(time, [0, 0.1e-3, 1.2e-3, 1.21e-3, 1.41e-3, 1.42e-3, 3e-3],
+                       [0, 0.8, 0.8, 0.3 if dip else 0.8, 0.3 if dip else 0.8, 0.8, 0.8])
+    # out during the dip, back from 1.6 ms with a 0.1 ms constant into the 0.15 mV band
+    vod = np.where(time < 1.2e-3, 0.001,
+                   np.where(time < 1.6e-3, -0.05, 0.001 + 0.01 * np.exp(-(time - 1.6e-3) / 1e-4)))
+    done = np.where((time > 1.0e-3) & (time < 1.2e-3), 0.8, 0.0)
+    if hold_done:
+        done = np.where(time > 1.0e-3, np.minimum(supply, 0.8), 0.0)
+    elif done_rises is not None:
+        done = np.where(time > done_rises, 0.8, done)
+    write(folder / "brownout.dat", ["time", "v(outp)", "v(outn)", "v(done)", "v(vdd)"],
+          [time, 0.2 + vod / 2, 0.2 - vod / 2, done, supply])
+
+
+def test_brownout_settles_after_the_supply_returns(folder, capsys):
+    write_reference(folder)
+    write_brownout(folder)
+    assert post.main(["post", "brownout", str(folder)]) == 0
+    result = figures(capsys)
+    assert result["supply_low_v"] == pytest.approx(0.3, abs=1e-6)
+    assert result["dip_ms"] == pytest.approx(0.22, abs=2e-3)
+    assert result["settle_ms"] == pytest.approx(0.18 + 0.1 * np.log(0.01 / 0.15e-3), abs=2e-3)
+    assert result["done_ms"] == pytest.approx(0.88, abs=2e-3)
+    assert result["done_error_c"] == pytest.approx(0.01 * np.exp(-7) / 1.5e-3, rel=0.05)
+
+
+def test_brownout_done_held_through_the_dip_reads_the_error_at_the_return(folder, capsys):
+    write_reference(folder)
+    write_brownout(folder, hold_done=True)
+    assert post.main(["post", "brownout", str(folder)]) == 0
+    result = figures(capsys)
+    assert result["done_ms"] == pytest.approx(0, abs=1e-9)
+    assert result["done_error_c"] == pytest.approx(0.051 / 1.5e-3, rel=1e-3)
+
+
+def test_brownout_without_a_dip_fails(folder):
+    write_reference(folder)
+    write_brownout(folder, dip=False)
+    assert post.main(["post", "brownout", str(folder)]) == 1
+
+
+def test_brownout_without_done_after_the_dip_fails(folder):
+    write_reference(folder)
+    write_brownout(folder, done_rises=None)
+    assert post.main(["post", "brownout", str(folder)]) == 1
+
+
+def test_brownout_before_calibration_fails(folder):
+    write_reference(folder)
+    write_brownout(folder)
+    data = post.measure.read_wrdata(folder / "brownout.dat")
+    done = np.where(data["time"] < 1.2e-3, 0.0, data["v(done)"])
+    write(folder / "brownout.dat", ["time", "v(outp)", "v(outn)", "v(done)", "v(vdd)"],
+          [data["time"], data["v(outp)"], data["v(outn)"], done, data["v(vdd)"]])
+    assert post.main(["post", "brownout", str(folder)]) == 1
