@@ -8,7 +8,7 @@ BUILD := build
 DRAWN := ota cmfb trim_dac
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all rtl layout rules channel test unit rtl-test signoff crossings review plots clean
+.PHONY: all rtl layout rules channel test unit rtl-test signoff crossings review views ends plots clean
 
 all: rtl layout
 
@@ -58,6 +58,14 @@ crossings: rtl
 # design-review runs outside CI (results kept in doc/review_runs.md)
 review: rtl
 	$(PYTHON) -m postherm.review doc/review_runs.md
+
+# every row on the schematics beside the last sign-off run's extracted figures (doc/views.md)
+views: rtl layout
+	$(PYTHON) -m postherm.views doc/views.md
+
+# every channel bench at the supply and temperature ends of each corner (doc/ends.md)
+ends: rtl layout
+	$(PYTHON) -m postherm.ends doc/ends.md
 
 # datasheet curves from the last sign-off run
 plots: layout

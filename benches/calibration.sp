@@ -4,7 +4,7 @@
 .include cells/line_drivers.spice
 .include benches/sensing.spice
 .include benches/host.spice
-.param tramp=20u trelease={tramp+40u} vinput=0 ioffset=0
+.param tramp=20u trelease={tramp+40u} vinput=0 ioffset=0 idiff=0
 .csparam vsupply={vdd}
 
 * The run has two stages. The first calibrates with the logic co-simulated. The second is
@@ -15,7 +15,7 @@
 
 * channel with its input held at VREF (or vinput away), host loads and reference
 Xheld vdd 0 vref preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half cmp outp outn done held_channel vinput={vinput} ioffset={ioffset}
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half cmp outp outn done held_channel vinput={vinput} ioffset={ioffset} idiff={idiff}
 Xhost vref 0 host_reference
 
 .if (stage == 1)

@@ -67,7 +67,7 @@ Xload VSS OUTP OUTN DONE host_load
 * amplifier channel with its input held at VREF
 .subckt held_channel VDD VSS VREF PRESET CAL EQ STROBE
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-+ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF CMP OUTP OUTN DONE vinput=0 ioffset=0
++ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF CMP OUTP OUTN DONE vinput=0 ioffset=0 idiff=0
 Xchannel VDD VSS VSENSE VREF PRESET CAL EQ STROBE
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF CMP OUTP OUTN channel
@@ -81,4 +81,8 @@ XRS VIN VSENSE VSS rhigh w=0.5e-6 l=90e-6 ; about 0.25 MOhm, the sensing diode's
 * A positive ioffset flows into the first-stage node S1P, a negative one into S1N.
 IOFFP VSS xchannel.s1p {max(ioffset, 0)}
 IOFFN VSS xchannel.s1n {max(-ioffset, 0)}
+* A positive idiff flows half into S1P and half out of S1N, a differential offset with no
+* common-mode part, as an input-pair mismatch gives.
+IDIFP VSS xchannel.s1p {idiff/2}
+IDIFN xchannel.s1n VSS {idiff/2}
 .ends held_channel

@@ -104,6 +104,81 @@ yet, the row says so and the finding stands in ``signoff/pending``.
        made while the block was designed and not recorded.
      - OTA block bench prints the gate current and its difference; the ``calibration`` bench
        measures the offset in run mode.
+   * - R14
+     - The preset tap was a fixed 0.436 VDD, while the balance ratio of the PMOS-over-NMOS
+       divider moved from 0.367 to 0.519 with skew and from 0.439 to 0.459 with supply and
+       temperature: power-up took over 3 ms at ss (0.85 V, 0 C), sf and fs. The power-up bench's
+       reference was a second instance, which draws other mismatch.
+     - binding (powerup, done_settled)
+     - The divider is two sets of six identical PMOS capacitors, 2400 um2 a side; the upper
+       units have their gate on VG and channel on VDD, the lower ones gate on VSS and channel
+       and well on VG, so both see the same bias at VG = VDD/2 at every skew, supply and
+       temperature. The preset reference is two equal PMOS diodes in series (MID at VDD/2),
+       with a mirrored compensation device against the switch's release step. The degenerated
+       source was resized for VG at VDD/2 (80/0.25 um, 1.4 MOhm). The bench writes the channel
+       once, ahead of its two stages, so its reference is the same sample.
+     - Rows powerup_samples and done_settled_samples (10 samples at each corner): worst 0.809 ms
+       and 0.023 C (ss_cold). Rows powerup_ends and done_settled_ends at 0.75 and 0.85 V and 0
+       and 70 C at each corner: worst 0.808 ms and 0.020 C. The sensing-core bench prints the
+       preset error, time constant and predicted VSENSE error at 1 ms for every corner, end and
+       sample (worst 23.9 uV, ss_cold, 0.75 V, 0 C), and the balance error per pA of well
+       leakage on VG (0.005 to 0.16 mV) and per % of gate-current mismatch (0.20 to 0.51 mV).
+       ``make crossings`` runs power-up at sf and fs. All in the sign-off run named above.
+   * - R15
+     - The sensing diode (2/4 um at 157 nA) sat 1 mV above its threshold at tt, in moderate
+       inversion.
+     - binding (sub-threshold diode)
+     - A 2.5/0.5 um diode, whose short channel raises its threshold, at about 145 nA. VREF in the
+       benches follows the new typical VSENSE, 0.1875 V.
+     - Row diode_subthreshold (at least 50 mV below threshold) from the sensing-core bench at
+       the supply and temperature ends of every corner: at least 68.3 mV (ff_hot, 0.85 V,
+       0 C). The smallest output-to-rail margin over 0 to 70 C fell to 74 mV at ff_hot and
+       80 mV at ss_cold (sweep bench, printed; the plan budgeted 100 mV).
+   * - R16
+     - The trim span was +/-7.0 mV at ss_cold and +/-8.25 mV at tt, against +/-8 mV.
+     - binding (trim span)
+     - The DAC sources its units from VDD through a PMOS divider that follows NBIAS, and NBIAS
+       carries a VSG/R share that holds the unit current up at 0 C.
+     - Row trim_span of ``signoff/trim_dac.toml`` (at least 8 mV), with trim_dac drawn and
+       extracted: 9.29, 8.71 and 9.89 mV at tt, ss_cold and ff_hot.
+   * - R17
+     - At ff_hot the DAC units ran with 46 to 50 mV of VDS against 121 mV of VDSsat, so units
+       steered to S1P and S1N differed by 4 %; the NBIAS and CMFB diodes sat below VDSsat, and
+       the switched-out boost still sank 8.2 nA.
+     - major (offset, trim)
+     - The DAC sources from VDD (R16), with 0.3 V or more of VSD above S1; all NBIAS and CMFB
+       NMOS are 0.5/8 um units; the boost is switched at its sources. Devices that sit below
+       saturation by design are named in a comment in their cells.
+     - The ota_loop and trim_dac block benches print VDS - VDSsat of every current source at
+       every corner, end and crossing (``make crossings``). Every current source is in
+       saturation everywhere; the least margin is the NBIAS diode's 2.4 mV at ff_hot with slow
+       passives. Units to S1N and S1P agree within 1e-4 %.
+   * - R19
+     - A brown-out with RST_N held high: DONE rose again at half supply with the output 2.6 C
+       (tt) and 57 C (ss_cold) off.
+     - major (DONE)
+     - The datasheet requires RST_N low whenever VDD is below 0.75 V. No supply monitor.
+     - ``brownout`` bench (dip to 0.3 V for 200 us, RST_N low through it) with rows brownout and
+       brownout_done: settled 0.62, 0.70 and 0.65 ms after the supply returns, DONE at most
+       0.013 C off.
+   * - R20
+     - The sweep bench failed to solve at ff, 0.75 V and 70 C, and fell back to a transient
+       operating point.
+     - minor
+     - Every channel bench lowers gmin to 0.1 pS with a 10 TOhm shunt on every node, solves
+       operating points and DC sweeps on KLU and sweeps temperature upwards. Benches whose
+       supply ramps from 0 V start their transient from that state, which removed a singular
+       first operating point at ss_cold under mismatch once the blocks were extracted.
+     - Every post refuses a run with a transient fallback. ``make ends`` runs every channel
+       bench at 0.75 and 0.85 V and 0 and 70 C at each corner (``doc/ends.md``); the sign-off
+       run solved every sample and end of its rows.
+   * - R21
+     - sweep, noise, supply and stability tied the control lines to the rails, and the power-up
+       reference stage took them from ideal sources.
+     - minor
+     - Every bench drives PRESET, CAL, EQ, STROBE, T0 to T30 and HALF through the channel's
+       line drivers, and DONE into a 3 pF host pin load.
+     - All channel benches (``benches/sensing.spice``).
    * - C1
      - The search keeps a bit while the trim has not passed zero, so it ends on the code below
        the crossing and leaves up to one LSB (0.525 mV in a worked case), not half.

@@ -31,6 +31,8 @@ RUNS = [
 
 # calibration either side of a trim transition: corners, transitions (lower code), offset in mV
 BOUNDARY_CORNERS = ["ss_cold", "ff_hot"]
+# test offsets: ioffset flows into one first-stage node, idiff half into S1P and half out of S1N
+INJECTIONS = {"ioffset": "single-ended", "idiff": "differential"}
 TRANSITIONS = {"10000": 15, "01000": 7}
 BOUNDARY_OFFSET_MV = 0.1
 
@@ -79,8 +81,9 @@ def transition_current(balance, name, first=0.0, second=1e-9):
                      f"after {SEARCH_STEPS} steps")
 
 
-def boundary_runs(corners=BOUNDARY_CORNERS):
-    """Calibration runs with the offset 0.1 mV either side of each transition.
+def boundary_runs(corners=BOUNDARY_CORNERS, injection="ioffset"):
+    """Calibration runs with the offset 0.1 mV either side of each transition, made by the
+    test current named by injection.
 
     Returns rows of (corner, transition, side in mV, injected current, figures)."""
     rows = []
@@ -89,10 +92,11 @@ def boundary_runs(corners=BOUNDARY_CORNERS):
 
         def balance(current, name):
             if current not in balances:
-                balances[current] = simulate(("R3", "transitions", corner, f"ioffset={current:.6g}"))
+                balances[current] = simulate(("R3", "transitions", corner, f"{injection}={current:.6g}"))
             value = balances[current].get(f"balance_{name}_mv")
             if value is None:
-                raise ValueError(f"transitions at {corner}, ioffset {current:.6g}: no balance_{name}_mv")
+                raise ValueError(f"transitions at {corner}, {injection} {current:.6g}: "
+                                 f"no balance_{name}_mv")
             return value
 
         jobs = []
@@ -107,7 +111,7 @@ def boundary_runs(corners=BOUNDARY_CORNERS):
                 jobs.append((corner, name, side, current + side / slope))
         with ThreadPoolExecutor(max_workers=2) as pool:
             results = list(pool.map(lambda job: simulate(
-                ("R3", "calibration", job[0], f"ioffset={job[3]:.6g}")), jobs))
+                ("R3", "calibration", job[0], f"{injection}={job[3]:.6g}")), jobs))
         rows += [job + (figures,) for job, figures in zip(jobs, results)]
     return rows
 
@@ -230,16 +234,17 @@ def main(argv):
 
     # calibration either side of the trim transitions
     if not findings or "R3" in findings:
-        rows = boundary_runs()
-        for corner, name, side, current, figures in rows:
-            if side is None:
-                continue
-            shown = ", ".join(f"{key} {figures[key]:.5g}" for key in
-                              ("code", "ideal_code", "offset_final_dc_signed_mv", "lsb_mv")
-                              if key in figures) or "no figures"
-            lines.append(f"| R3 | calibration | {corner} | {name} {side:+.1f} mV, "
-                         f"ioffset={current:.4g} | {shown} |")
-        verdicts += boundary_verdicts(rows)
+        for injection, label in INJECTIONS.items():
+            rows = [(f"{row[0]} {label}",) + row[1:] for row in boundary_runs(injection=injection)]
+            for corner, name, side, current, figures in rows:
+                if side is None:
+                    continue
+                shown = ", ".join(f"{key} {figures[key]:.5g}" for key in
+                                  ("code", "ideal_code", "offset_final_dc_signed_mv", "lsb_mv")
+                                  if key in figures) or "no figures"
+                lines.append(f"| R3 | calibration | {corner} | {name} {side:+.1f} mV, "
+                             f"{injection}={current:.4g} | {shown} |")
+            verdicts += boundary_verdicts(rows)
 
     if not findings or "R8" in findings:
         segments = single_segment()

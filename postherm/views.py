@@ -1,0 +1,141 @@
+"""Channel rows on the schematics beside the same rows with the drawn blocks extracted.
+
+The sign-off configuration simulates ota, cmfb and trim_dac from their extracted layouts. This
+runner writes a copy of it without the drawn blocks' [[cell]] tables, so that every block is
+simulated from its schematic, runs each bench of the rows through `signoff sim` at the three
+corners with the rows' own samples and ends, and writes each row's worst value per corner
+beside the worst value of the last sign-off run (build/signoff/postherm/spec/values.csv).
+"""
+
+import csv
+import datetime
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from postherm.blocks import ROOT
+
+USAGE = "usage: python3 -m postherm.views OUTPUT.md"
+
+CONFIG = Path("signoff/postherm.toml")
+EXTRACTED = Path("build/signoff/postherm/spec/values.csv")
+FOLDER = Path("build/views")
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+# benches with no transistors, which have no schematic or extracted view
+NO_VIEWS = {"reset"}
+
+
+def without_cells(text):
+    """The configuration's text with every [[cell]] table left out."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        header = line.strip()
+        if header.startswith("["):
+            skipping = header == "[[cell]]"
+        if not skipping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def row_bounds(config):
+    """{row: (bench, "min" or "max" or None)} from a configuration and the files it includes."""
+    bounds = {}
+    data = tomllib.loads(config.read_text())
+    include = data.get("include")
+    if include:
+        bounds.update(row_bounds(ROOT / include))
+    for spec in data.get("spec", []):
+        bench = spec["figure"].split(".", 1)[0]
+        side = "min" if "min" in spec else "max" if "max" in spec else None
+        bounds[spec["name"]] = (bench, side)
+    return bounds
+
+
+def worst_by_corner(path, bounds):
+    """{row: {corner: worst value}} from a values.csv, worst by the row's bound (the largest
+    where it has none). A line that can't be read is an error."""
+    worst = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: no row, where and value columns")
+        for number, line in enumerate(reader, start=2):
+            try:
+                value = float(line["value"])
+                corner = line["where"].split()[0].rstrip(",")
+            except (TypeError, ValueError, IndexError, AttributeError):
+                raise ValueError(f"{path}, line {number}: no value or corner") from None
+            row = line["row"]
+            if row not in bounds:
+                continue
+            pick = min if bounds[row][1] == "min" else max
+            corners = worst.setdefault(row, {})
+            corners[corner] = pick(corners[corner], value) if corner in corners else value
+    return worst
+
+
+def run_schematics(bounds):
+    """Run every bench of the rows on the schematics; returns the values.csv files written."""
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    config = FOLDER / "schematic.toml"
+    config.write_text(without_cells((ROOT / CONFIG).read_text()))
+    files = []
+    for bench in sorted({bench for bench, _ in bounds.values()}):
+        out = FOLDER / "schematic" / bench
+        command = ["signoff", "sim", str(config), bench, "--corner", ",".join(CORNERS), "--out", str(out)]
+        print("running", " ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        values = ROOT / out / "spec" / "values.csv"
+        if result.returncode != 0 or not values.is_file():
+            print(f"  {bench}: no values ({result.stdout.strip()[-300:] or result.stderr.strip()[-300:]})")
+            continue
+        files.append(values)
+    return files
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(USAGE)
+        return 2
+    extracted_file = ROOT / EXTRACTED
+    if not extracted_file.is_file():
+        print(f"no sign-off values at {EXTRACTED}: run signoff run {CONFIG} first")
+        return 1
+    bounds = row_bounds(ROOT / CONFIG)
+    extracted = worst_by_corner(extracted_file, bounds)
+    bounds = {name: value for name, value in bounds.items()
+              if name in extracted and value[0] not in NO_VIEWS}
+    schematic = {}
+    for path in run_schematics(bounds):
+        for row, corners in worst_by_corner(path, bounds).items():
+            schematic.setdefault(row, {}).update(corners)
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+    lines = ["# Schematic and extracted figures", "",
+             f"Made by `make views` on commit {commit}, {datetime.date.today().isoformat()}. Each cell "
+             "gives a row's worst value at that corner over its samples and supply and temperature "
+             "ends: first with every block simulated from its schematic (`signoff sim` on a copy of "
+             "the configuration without the drawn blocks' layouts), then from the last "
+             "`signoff run signoff/postherm.toml`, with ota, cmfb and trim_dac extracted from their "
+             "layouts (capacitance only) and the other blocks as schematics. A cell with no run "
+             "shows `-`.", "",
+             "| row | bound | " + " | ".join(f"{corner} schematic | {corner} extracted" for corner in CORNERS) + " |",
+             "|---|---|" + "---|---|" * len(CORNERS)]
+    missing = 0
+    for row, (bench, side) in bounds.items():
+        cells = []
+        for corner in CORNERS:
+            for table in (schematic, extracted):
+                value = table.get(row, {}).get(corner)
+                cells.append("-" if value is None else f"{value:.4g}")
+            missing += cells[-2] == "-" and cells[-1] != "-"
+        lines.append(f"| {row} | {side or 'printed'} | " + " | ".join(cells) + " |")
+    (ROOT / argv[1]).write_text("\n".join(lines) + "\n")
+    print(f"wrote {argv[1]}, {missing} corners with an extracted value and no schematic one")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

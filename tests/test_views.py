@@ -1,0 +1,43 @@
+from pathlib import Path
+
+import pytest
+
+from postherm.views import without_cells, worst_by_corner
+
+CASES = Path(__file__).parent / "cases"
+BOUNDS = {"slope": ("sweep", "min"), "offset": ("calibration", "max"), "sense_spread": ("sweep", None)}
+
+
+def test_worst_follows_each_rows_bound():
+    worst = worst_by_corner(CASES / "views_values.csv", BOUNDS)
+    assert worst["slope"] == {"tt": 1.4, "ss_cold": 2.5}
+    assert worst["offset"] == {"tt": 0.4, "ss_cold": 0.3}
+    assert worst["sense_spread"] == {"tt": 2.3}
+
+
+def test_worst_does_not_depend_on_the_order():
+    assert (worst_by_corner(CASES / "views_values_reversed.csv", BOUNDS)
+            == worst_by_corner(CASES / "views_values.csv", BOUNDS))
+
+
+def test_unknown_rows_are_left_out():
+    worst = worst_by_corner(CASES / "views_values.csv", {"offset": ("calibration", "max")})
+    assert set(worst) == {"offset"}
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError, match="line 3"):
+        worst_by_corner(CASES / "views_values_garbled.csv", BOUNDS)
+
+
+def test_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        worst_by_corner(CASES / "views_no_such_file.csv", BOUNDS)
+
+
+def test_cells_are_dropped_and_the_rest_kept():
+    text = ('include = "x.toml"\n\n[library]\ncells = ["ota"]\n\n[[cell]]\nname = "ota"\n'
+            'layout = "a.gds"\n\n[[bench]]\nname = "sweep"\n')
+    kept = without_cells(text)
+    assert "[[cell]]" not in kept and "a.gds" not in kept
+    assert 'cells = ["ota"]' in kept and 'name = "sweep"' in kept
