@@ -42,8 +42,13 @@ yet, the row says so and the finding stands in ``signoff/pending``.
        residual wrongly.
      - binding (offset)
      - EQ also shorts S1P to S1N.
-     - ``calibration`` bench at every corner. The runs 0.1 mV either side of the 10000 and 01000
-       transitions are not built yet.
+     - ``calibration`` bench at every corner, and review runs (``make review``) with a test offset
+       0.1 mV either side of the 10000 and 01000 transitions at ss_cold and ff_hot, placed from
+       run-mode residuals at the two codes (``transitions`` bench). With a differential test
+       current all eight runs find the ideal code. With a single-ended one (17 nA into S1N at
+       01000) ff_hot keeps code 8 on the code-7 side (residual 0.42 mV, within the 0.5 mV limit),
+       because half that current shifts the first stage's common mode; listed in
+       ``signoff/pending`` (design note Calibration decision after a large residual at ff_hot).
    * - R4
      - With SW_SHORT closed, (VSENSE - VREF)/2R1 flows through it and the search trims in its IR
        drop.

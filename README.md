@@ -7,8 +7,9 @@ amplifier offset at power-up. It runs from 0.75 to 0.85 V and takes a 32.768 kHz
 reference voltage VREF from the host.
 
 A sub-threshold diode-connected NMOS, fed by a PMOS current source, gives the sensing voltage
-VSENSE. The source's gate sits on a leakage-balanced MOS-capacitor divider, which draws no static
-current and is preset from a switched rhigh tap while the channel is in reset. A fully differential
+VSENSE. The source's gate sits on a leakage-balanced divider of identical PMOS capacitors, which
+draws no static current, balances at half supply by symmetry, and is preset to half supply from
+two equal PMOS diodes while the channel is in reset. A fully differential
 two-stage Miller OTA with continuous-time common-mode feedback, closed with rhigh resistors for a
 gain of four, amplifies VSENSE against VREF into a 2 pF sampling capacitor on each output. At
 power-up the calibration logic opens the feedback, shorts the amplifier inputs and runs a 5-bit
@@ -30,27 +31,25 @@ V(OUTP) - V(OUTN) rises with temperature, about 4 (VREF - VSENSE).
 
 ## Results
 
-Figures from the schematic netlists (kit junction areas, estimated wire loads) in the sign-off run
-`signoff run signoff/postherm.toml` of 2026-12-25 on commit 5655e94. No block is drawn yet, so no
-figure comes from an extracted layout, and no model exists yet. The datasheet
+Figures from the sign-off run `signoff run signoff/postherm.toml` of 2026-12-25 on commit
+dcafa1d, with ota, cmfb and trim_dac simulated from their extracted layouts (Magic, capacitance
+only) and the other blocks from their schematic netlists (kit junction areas, estimated wire
+loads). Beside each corner stands the same row with every block as a schematic, from `make views`
+on commit SCHEMCOMMIT (`doc/views.md`). Where a row has mismatch samples or supply and
+temperature ends, the figure is the worst of them. No figure comes from a model. The datasheet
 (`doc/datasheet.md`) gives more figures and the curves.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| output slope, 30 to 45 C | at least 0.8 mV/C | 1.73 | 1.86 | 1.47 |
-| deviation from the two-point line | at most 0.25 C | 0.031 | 0.007 | 0.064 |
-| offset after calibration, worst of 10 samples | at most 0.5 mV | 0.22 | 0.28 | 0.31 |
-| differential / common-mode phase margin | at least 55 / 45 deg | 82 / 75 | 82 / 75 | 89 / 73 |
-| supply ramp to output within 0.1 C | at most 1 ms | 0.76 | 0.81 | 0.80 |
-| self-biased blocks settled, worst ramp | at most 1 ms | 0.16 | 0.16 | 0.78 |
-| supply power at 0.8 V | at most 1.3 uW | 0.72 | | |
-| output noise, 0.1 to 10 Hz (`.noise` estimate) | at most 0.1 C rms | 0.047 | 0.043 | 0.059 |
-| output shift for a 20 mV supply step | stretch, at most 1 C | 3.3 (missed) | | |
-| reset test, unknown outputs | 0 | 0 | | |
+| row | limit | tt sch. | tt extr. | ss_cold sch. | ss_cold extr. | ff_hot sch. | ff_hot extr. |
+|---|---|---|---|---|---|---|---|
+SCHEMROWS
 
-`signoff run` ends in `SIGNOFF OPEN`: the rows above are met, and the model, the logic's bench
-around it and the OpenROAD flow are not built yet. `signoff/pending` lists them, and every other
-open item, with its reason.
+The three drawn blocks each pass their own configuration (`signoff run signoff/ota.toml`,
+`cmfb.toml`, `trim_dac.toml`) with `SIGNOFF PASS`: zero DRC errors, an LVS match and one row from
+the block bench with the block extracted (datasheet, Layout).
+
+`signoff run signoff/postherm.toml` ends in `SIGNOFF OPEN`: every binding row is met at every
+corner, and the model, the logic's bench around it and the OpenROAD flow are not built yet.
+`signoff/pending` lists them, and every other open item, with its reason.
 
 ## Running it
 
@@ -70,18 +69,24 @@ Run the tests (measurement unit tests, the logic's Icarus tests and the whole si
 
 `bash .ci/run` does both on a fresh machine. Other targets are kept outside CI because they take
 longer or need extra packages: `make crossings` runs the block benches at sf, fs and the crossing
-corners into `doc/crossings.md`, `make review` runs the design-review cases into
-`doc/review_runs.md`, and `make plots` draws the datasheet curves from the last sign-off run.
+corners, and the channel's sweep and power-up at sf and fs, into `doc/crossings.md`; `make review`
+runs the design-review cases into `doc/review_runs.md`; `make ends` runs every channel bench at
+0.75 and 0.85 V and 0 and 70 C at each corner into `doc/ends.md`; `make views` runs every row on
+the schematics beside the last sign-off run's extracted figures into `doc/views.md`; and
+`make plots` draws the datasheet curves from the last sign-off run and the layout plots.
+`make layout` draws the three blocks and `make rules` measures the kit's latch-up tie distance
+and wide-line spaces on them (both also run by `make test`).
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `channel` and `postherm` only wire blocks; `trim_dac.spice` is typed out by `make_trim_dac.py` |
+| `layout/` | the klayout.db script that draws ota, cmfb and trim_dac into `build/gds/` (`make layout`), and the layout plots |
 | `rtl/postherm_cal.sv` | calibration sequencer and thermometer decoder |
 | `benches/` | the sign-off benches, plain ngspice decks; `benches/blocks/` holds the block benches |
-| `postherm/` | the benches' measurements and the runners for block benches, crossings, review runs and plots |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `postherm/` | the benches' measurements, the kit-rules measurement of the drawn blocks, and the runners for block benches, crossings, review runs, the ends grid, the schematic view and plots |
+| `signoff/` | the channel's sign-off configuration, one configuration of kind analog for each drawn block, the locked limits and the pending list |
 | `tests/` | unit tests, the logic's Icarus tests, planted faults and test inputs |
 | `doc/` | datasheet, design review, design notes and recorded runs |
 
@@ -90,9 +95,9 @@ corners into `doc/crossings.md`, `make review` runs the design-review cases into
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 0.75 to 0.85 V |
-| VREF | input | host reference, 0.2076 V in every bench (the typical VSENSE at 37 C) |
+| VREF | input | host reference, 0.1875 V in every bench (the typical VSENSE at 37 C) |
 | CLK | input | 32.768 kHz clock |
-| RST_N | input | held low by the host while the supply ramps; a low level in any phase restarts calibration |
+| RST_N | input | held low by the host whenever VDD is below 0.75 V, at power-up and in a brown-out; a low level in any phase restarts calibration |
 | OUTP, OUTN | output | differential output into the ADC's 2 pF sampling capacitors |
 | DONE | output | high ten clock cycles after calibration ends, once the output has settled |
 

@@ -1,23 +1,31 @@
 # Design-review runs
 
-Runs made by `make review`, through `signoff sim` and the block-bench runner, on commit 25581d0, 2026-12-25, on the schematics.
+Runs made by `make review`, through `signoff sim` and the block-bench runner, on commit dcafa1d, 2026-12-25, on the schematics.
 
 | finding | bench | corner | setting | figures |
 |---|---|---|---|---|
-| R4 | calibration | ss_cold | default | offset_mv 0.11432, offset_signed_mv -0.11432, offset_final_dc_mv 0.11433, offset_final_dc_signed_mv -0.11433, offset_before_mv 0.33475, offset_before_signed_mv 0.33475, decisions 5, decisions_against_sign 0 |
-| R4 | calibration | ss_cold | vinput=0.05 | offset_mv 38.947, offset_signed_mv -38.947, offset_final_dc_mv 0.1143, offset_final_dc_signed_mv -0.1143, offset_before_mv 0.33475, offset_before_signed_mv 0.33475, decisions 5, decisions_against_sign 0 |
-| R4 | calibration | ss_cold | vinput=-0.05 | offset_mv 39.033, offset_signed_mv 39.033, offset_final_dc_mv 0.11433, offset_final_dc_signed_mv -0.11433, offset_before_mv 0.33475, offset_before_signed_mv 0.33475, decisions 5, decisions_against_sign 0 |
-| R4 | calibration | ff_hot | default | offset_mv 0.061753, offset_signed_mv -0.061753, offset_final_dc_mv 0.061758, offset_final_dc_signed_mv -0.061758, offset_before_mv 0.40085, offset_before_signed_mv 0.40085, decisions 5, decisions_against_sign 0 |
-| R4 | calibration | ff_hot | vinput=0.05 | offset_mv 38.636, offset_signed_mv -38.636, offset_final_dc_mv 0.061748, offset_final_dc_signed_mv -0.061748, offset_before_mv 0.40085, offset_before_signed_mv 0.40085, decisions 5, decisions_against_sign 0 |
-| R4 | calibration | ff_hot | vinput=-0.05 | offset_mv 38.51, offset_signed_mv 38.51, offset_final_dc_mv 0.061748, offset_final_dc_signed_mv -0.061748, offset_before_mv 0.40085, offset_before_signed_mv 0.40085, decisions 5, decisions_against_sign 0 |
-| R9 | sweep | tt | default | slope_mv_per_c 1.7318, nonlinearity_c 0.030706, nonlinearity_0_70_c 0.68688, vsense_mv 206.47, vsense_slope_mv_per_c -0.4346, vsense_minus_vref_mv -1.1264, rail_margin_mv 171.37 |
-| R9 | sweep | tt | vref_shift=0.04 | slope_mv_per_c 1.7212, nonlinearity_c 0.037207, nonlinearity_0_70_c 0.84307, vsense_mv 207.08, vsense_slope_mv_per_c -0.43489, vsense_minus_vref_mv -40.505, rail_margin_mv 133.31 |
-| R9 | sweep | tt | vref_shift=-0.04 | slope_mv_per_c 1.741, nonlinearity_c 0.024049, nonlinearity_0_70_c 0.53379, vsense_mv 205.85, vsense_slope_mv_per_c -0.43428, vsense_minus_vref_mv 38.245, rail_margin_mv 60.467 |
-| R11 | powerup | tt | default | code 15, reference_vod_mv 3.8184, final_vod_mv 3.8182, settle_ms 0.7574, done_ms 0.98376, done_error_c 0.0044211, power_transistors_uw 0.70073, power_uw 0.72473 |
-| R11 | powerup | tt | tran_reltol=1e-5 | code 15, reference_vod_mv 3.8184, final_vod_mv 3.8181, settle_ms 0.7574, done_ms 0.98376, done_error_c 0.0045086, power_transistors_uw 0.70073, power_uw 0.72473 |
-| R8 | ota_loop block bench, single=1 | tt | one segment | pm_dm_deg 69.787, pm_cm_deg 74.809, ugf_dm_khz 84.882 |
-| R8 | ota_loop block bench, single=1 | ss_cold | one segment | pm_dm_deg 67.883, pm_cm_deg 79.379, ugf_dm_khz 94.245 |
-| R8 | ota_loop block bench, single=1 | ff_hot | one segment | pm_dm_deg 72.128, pm_cm_deg 67.294, ugf_dm_khz 76.825 |
+| R4 | calibration | ss_cold | default | code 15, offset_mv 0.17148, offset_signed_mv -0.17148, offset_final_dc_mv 0.17147, offset_final_dc_signed_mv -0.17147, offset_before_mv 0.39198, offset_before_signed_mv 0.39198, ideal_code 15, code_error 0, lsb_mv 0.56345, residual_lsb -0.30431, decisions 5, decisions_against_sign 0 |
+| R4 | calibration | ss_cold | vinput=0.05 | code 15, offset_mv 39.204, offset_signed_mv -39.204, offset_final_dc_mv 0.17147, offset_final_dc_signed_mv -0.17147, offset_before_mv 0.39198, offset_before_signed_mv 0.39198, ideal_code 15, code_error 0, lsb_mv 0.56345, residual_lsb -0.30431, decisions 5, decisions_against_sign 0 |
+| R4 | calibration | ss_cold | vinput=-0.05 | code 15, offset_mv 39.017, offset_signed_mv 39.017, offset_final_dc_mv 0.17147, offset_final_dc_signed_mv -0.17147, offset_before_mv 0.39198, offset_before_signed_mv 0.39198, ideal_code 15, code_error 0, lsb_mv 0.56345, residual_lsb -0.30431, decisions 5, decisions_against_sign 0 |
+| R4 | calibration | ff_hot | default | code 15, offset_mv 0.11272, offset_signed_mv -0.11272, offset_final_dc_mv 0.11272, offset_final_dc_signed_mv -0.11272, offset_before_mv 0.53421, offset_before_signed_mv 0.53421, ideal_code 15, code_error 0, lsb_mv 0.64694, residual_lsb -0.17424, decisions 5, decisions_against_sign 0 |
+| R4 | calibration | ff_hot | vinput=0.05 | code 15, offset_mv 39.083, offset_signed_mv -39.083, offset_final_dc_mv 0.11272, offset_final_dc_signed_mv -0.11272, offset_before_mv 0.53421, offset_before_signed_mv 0.53421, ideal_code 15, code_error 0, lsb_mv 0.64694, residual_lsb -0.17424, decisions 5, decisions_against_sign 0 |
+| R4 | calibration | ff_hot | vinput=-0.05 | code 15, offset_mv 38.822, offset_signed_mv 38.822, offset_final_dc_mv 0.11272, offset_final_dc_signed_mv -0.11272, offset_before_mv 0.53421, offset_before_signed_mv 0.53421, ideal_code 15, code_error 0, lsb_mv 0.64694, residual_lsb -0.17424, decisions 5, decisions_against_sign 0 |
+| R9 | sweep | tt | default | slope_mv_per_c 2.8774, nonlinearity_c 0.008348, nonlinearity_0_70_c 0.20642, vsense_mv 187.48, vsense_slope_mv_per_c -0.7213, vsense_minus_vref_mv -0.023469, rail_margin_mv 132.56 |
+| R9 | sweep | tt | vref_shift=0.04 | slope_mv_per_c 2.8798, nonlinearity_c 0.0071538, nonlinearity_0_70_c 0.19364, vsense_mv 188.01, vsense_slope_mv_per_c -0.72242, vsense_minus_vref_mv -39.476, rail_margin_mv 94.074 |
+| R9 | sweep | tt | vref_shift=-0.04 | slope_mv_per_c 2.8574, nonlinearity_c 0.015813, nonlinearity_0_70_c 0.72869, vsense_mv 186.94, vsense_slope_mv_per_c -0.72034, vsense_minus_vref_mv 39.425, rail_margin_mv 22.746 |
+| R11 | powerup | tt | default | code 15, reference_vod_mv -0.64008, final_vod_mv -0.63766, settle_ms 0.73088, done_ms 0.98387, done_error_c 0.0031173, power_transistors_uw 0.74934, power_uw 0.77334 |
+| R11 | powerup | tt | tran_reltol=1e-5 | code 15, reference_vod_mv -0.64008, final_vod_mv -0.63771, settle_ms 0.73088, done_ms 0.98387, done_error_c 0.0031512, power_transistors_uw 0.74934, power_uw 0.77334 |
+| R3 | calibration | ss_cold | 10000 +0.1 mV, ioffset=1.798e-11 | code 15, ideal_code 15, offset_final_dc_signed_mv -0.18171, lsb_mv 0.56344 |
+| R3 | calibration | ss_cold | 10000 -0.1 mV, ioffset=3.686e-10 | code 16, ideal_code 16, offset_final_dc_signed_mv 0.18173, lsb_mv 0.56344 |
+| R3 | calibration | ss_cold | 01000 +0.1 mV, ioffset=-7.74e-09 | code 7, ideal_code 7, offset_final_dc_signed_mv -0.18155, lsb_mv 0.56329 |
+| R3 | calibration | ss_cold | 01000 -0.1 mV, ioffset=-7.395e-09 | code 8, ideal_code 8, offset_final_dc_signed_mv 0.18165, lsb_mv 0.56329 |
+| R3 | calibration | ff_hot | 10000 +0.1 mV, ioffset=3.849e-10 | code 15, ideal_code 15, offset_final_dc_signed_mv -0.22345, lsb_mv 0.64695 |
+| R3 | calibration | ff_hot | 10000 -0.1 mV, ioffset=1.08e-09 | code 16, ideal_code 16, offset_final_dc_signed_mv 0.22345, lsb_mv 0.64693 |
+| R3 | calibration | ff_hot | 01000 +0.1 mV, ioffset=-1.727e-08 | code 8, ideal_code 7, offset_final_dc_signed_mv 0.42336, lsb_mv 0.6466 |
+| R3 | calibration | ff_hot | 01000 -0.1 mV, ioffset=-1.658e-08 | code 8, ideal_code 8, offset_final_dc_signed_mv 0.22333, lsb_mv 0.64662 |
+| R8 | ota_loop block bench, single=1 | tt | one segment | pm_dm_deg 66.679, pm_cm_deg 71.92, ugf_dm_khz 80.801 |
+| R8 | ota_loop block bench, single=1 | ss_cold | one segment | pm_dm_deg 67.448, pm_cm_deg 72.743, ugf_dm_khz 58.803 |
+| R8 | ota_loop block bench, single=1 | ff_hot | one segment | pm_dm_deg 65.779, pm_cm_deg 70.851, ugf_dm_khz 117.29 |
 
 ## Verdicts
 
@@ -25,12 +33,20 @@ Runs made by `make review`, through `signoff sim` and the block-bench runner, on
 - R4 ss_cold vinput=-0.05: offset moves 0.0000 mV (at most 0.02 mV), holds
 - R4 ff_hot vinput=0.05: offset moves 0.0000 mV (at most 0.02 mV), holds
 - R4 ff_hot vinput=-0.05: offset moves 0.0000 mV (at most 0.02 mV), holds
-- R9 vref_shift=0.04: slope changes 0.61 % (less than 2 %), holds
-- R9 vref_shift=-0.04: slope changes 0.53 % (less than 2 %), holds
-- R11: output at 3 ms differs by 0.0001 C between reltol 1e-4 and 1e-5 (at most 0.02 C), holds
-- R8 tt one segment: pm_dm_deg 69.8 (at least 55), holds
-- R8 tt one segment: pm_cm_deg 74.8 (at least 45), holds
-- R8 ss_cold one segment: pm_dm_deg 67.9 (at least 55), holds
-- R8 ss_cold one segment: pm_cm_deg 79.4 (at least 45), holds
-- R8 ff_hot one segment: pm_dm_deg 72.1 (at least 55), holds
-- R8 ff_hot one segment: pm_cm_deg 67.3 (at least 45), holds
+- R9 vref_shift=0.04: slope changes 0.08 % (less than 2 %), holds
+- R9 vref_shift=-0.04: slope changes 0.70 % (less than 2 %), holds
+- R11: output at 3 ms differs by 0.0000 C between reltol 1e-4 and 1e-5 (at most 0.02 C), holds
+- R3 ss_cold 10000 +0.1 mV: found code 15, ideal code 15, holds
+- R3 ss_cold 10000 -0.1 mV: found code 16, ideal code 16, holds
+- R3 ss_cold 01000 +0.1 mV: found code 7, ideal code 7, holds
+- R3 ss_cold 01000 -0.1 mV: found code 8, ideal code 8, holds
+- R3 ff_hot 10000 +0.1 mV: found code 15, ideal code 15, holds
+- R3 ff_hot 10000 -0.1 mV: found code 16, ideal code 16, holds
+- R3 ff_hot 01000 +0.1 mV: found code 8, ideal code 7, misses
+- R3 ff_hot 01000 -0.1 mV: found code 8, ideal code 8, holds
+- R8 tt one segment: pm_dm_deg 66.7 (at least 55), holds
+- R8 tt one segment: pm_cm_deg 71.9 (at least 45), holds
+- R8 ss_cold one segment: pm_dm_deg 67.4 (at least 55), holds
+- R8 ss_cold one segment: pm_cm_deg 72.7 (at least 45), holds
+- R8 ff_hot one segment: pm_dm_deg 65.8 (at least 55), holds
+- R8 ff_hot one segment: pm_cm_deg 70.9 (at least 45), holds

@@ -11,10 +11,13 @@ calibration bench does. The logic drives it in the first stage, and the line dri
 final code in the second, so the reference is the same sample at the final code. The brown-out
 bench is built the same way.
 
-With 10 mismatch samples at each corner (`signoff sim signoff/postherm.toml powerup --corner
-tt,ss_cold,ff_hot --samples 10`), the reference and the output at 3 ms agree within 0.003 C in
-every tt and ff_hot sample, and each of those samples settles within 0.76 ms with DONE at most
-0.017 C off. At ss_cold the output still creeps towards its operating point after DONE (0.07 C
-off at 3 ms in sample 7), so three samples settle late (worst 1.76 ms) and four raise DONE more
-than 0.1 C off (worst 0.123 C). The slow tail matches the divider's settling at ss_cold (see the
-divider-settling note) and stays open with the sensing core.
+With 10 mismatch samples at each corner on the first sensing core (`signoff sim
+signoff/postherm.toml powerup --corner tt,ss_cold,ff_hot --samples 10`), every tt and ff_hot sample
+settled within 0.76 ms with DONE at most 0.017 C off, while at ss_cold the output still crept
+towards its operating point after DONE (three samples settled late, worst 1.76 ms, and four raised
+DONE more than 0.1 C off, worst 0.123 C), from the divider's slow tail.
+
+Status: with the symmetric divider (see Operating point of the symmetric divider and Divider
+settling) the rows powerup_samples and done_settled_samples hold in all 30 samples, worst 0.809 ms
+and 0.023 C at ss_cold, in the sign-off run of 2026-12-25 on commit dcafa1d with ota, cmfb and
+trim_dac extracted.
