@@ -160,11 +160,15 @@ ota, cmfb and trim_dac are drawn by `layout/draw.py` (KLayout's Python API with 
 signoff/ota.toml`, `cmfb.toml`, `trim_dac.toml`): zero DRC errors in the kit's KLayout deck, an
 LVS match in Magic and netgen, and one row from its block bench with the block extracted.
 
-| block | size (um) | row | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| ota | 80.3 x 62.7 | open-loop DC gain with its loads, at least 54 dB | 65.7 | 67.0 | 62.7 |
-| cmfb | 98.9 x 126 | common-mode loop gain at DC, at least 40 dB | 53.2 | 54.2 | 51.5 |
-| trim_dac | 63.9 x 27.4 | trim span, at least 8 mV | 9.29 | 8.71 | 9.89 |
+| block | size (um) | row | tt | ss_cold | ff_hot | worst of the ends |
+|---|---|---|---|---|---|---|
+| ota | 80.3 x 62.7 | open-loop DC gain with its loads, at least 54 dB | 65.7 | 67.0 | 62.7 | 62.7 (ff, 0.85 V, 70 C) |
+| cmfb | 98.9 x 126 | common-mode loop gain at DC, at least 40 dB | 53.2 | 54.2 | 51.5 | 51.5 (ff, 0.85 V, 70 C) |
+| trim_dac | 63.9 x 27.4 | trim span, at least 8 mV | 9.29 | 8.71 | 9.89 | 8.33 (ff, 0.75 V, 0 C) |
+
+These figures come from `signoff run` on each of the three configurations on commit CONFCOMMIT,
+with the block extracted; "ends" are 0.75 and 0.85 V at 0 and 70 C at each corner, a row of its
+own in each configuration.
 
 The input pair is a two-row common-centroid quad with dummies, the CMFB pair interleaved as B A A B with a dummy at each end, and
 the DAC's 31 units, half cell and foot sit in a common-centroid array with a ring of dummies. The
