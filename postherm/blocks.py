@@ -28,6 +28,13 @@ FIGURE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
+def commit():
+    """Short hash of the checked-out commit, which the recorded runs name."""
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
 def kit_folder():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:

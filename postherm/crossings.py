@@ -6,7 +6,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from postherm.blocks import ROOT, run
+from postherm.blocks import ROOT, commit, run
 
 USAGE = "usage: python3 -m postherm.crossings OUTPUT.md"
 
@@ -41,12 +41,6 @@ def channel_runs():
                 table[match.group(2)] = dict(item.split("=", 1) for item in match.group(3).split(", ")
                                              if "=" in item)
     return results
-
-
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
 
 
 def main(argv):

@@ -12,7 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from postherm.blocks import ROOT
+from postherm.blocks import ROOT, commit
 
 USAGE = "usage: python3 -m postherm.ends OUTPUT.md"
 
@@ -59,10 +59,8 @@ def main(argv):
             for vdd in SUPPLIES for temp in TEMPERATURES]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
     lines = ["# Benches at the supply and temperature ends", "",
-             f"Made by `make ends` on commit {commit}, {datetime.date.today().isoformat()}: each channel "
+             f"Made by `make ends` on commit {commit()}, {datetime.date.today().isoformat()}: each channel "
              "bench through `signoff sim` with ota, cmfb and trim_dac extracted from their layouts and "
              "the other blocks as schematics, no mismatch. A run solves when it prints its figures and "
              "no operating point fell back to ngspice's transient one.", "",

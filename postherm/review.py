@@ -6,7 +6,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from postherm.blocks import ROOT, run
+from postherm.blocks import ROOT, commit, run
 
 USAGE = ("usage: python3 -m postherm.review OUTPUT.md [FINDING ...]\n"
          "(runs under $REVIEW_OUT, default build/review)")
@@ -217,11 +217,9 @@ def main(argv):
     selected = [run for run in RUNS if not findings or run[0] in findings]
     with ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(simulate, selected))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
 
     lines = ["# Design-review runs", "",
-             f"Runs made by `make review`, through `signoff sim` and the block-bench runner, on commit {commit}, "
+             f"Runs made by `make review`, through `signoff sim` and the block-bench runner, on commit {commit()}, "
              f"{datetime.date.today().isoformat()}. Channel benches run through `signoff sim` with "
              "ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics; "
              "block benches run on the schematics.", "",

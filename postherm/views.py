@@ -14,7 +14,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from postherm.blocks import ROOT
+from postherm.blocks import ROOT, commit
 
 USAGE = "usage: python3 -m postherm.views OUTPUT.md"
 
@@ -111,10 +111,8 @@ def main(argv):
         for row, corners in worst_by_corner(path, bounds).items():
             schematic.setdefault(row, {}).update(corners)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
     lines = ["# Schematic and extracted figures", "",
-             f"Made by `make views` on commit {commit}, {datetime.date.today().isoformat()}. Each cell "
+             f"Made by `make views` on commit {commit()}, {datetime.date.today().isoformat()}. Each cell "
              "gives a row's worst value at that corner over its samples and supply and temperature "
              "ends: first with every block simulated from its schematic (`signoff sim` on a copy of "
              "the configuration without the drawn blocks' layouts), then from the last "

@@ -166,7 +166,7 @@ LVS match in Magic and netgen, and one row from its block bench with the block e
 | cmfb | 98.9 x 126 | common-mode loop gain at DC, at least 40 dB | 53.2 | 54.2 | 51.5 | 51.5 (ff, 0.85 V, 70 C) |
 | trim_dac | 63.9 x 27.4 | trim span, at least 8 mV | 9.29 | 8.71 | 9.89 | 8.33 (ff, 0.75 V, 0 C) |
 
-These figures come from `signoff run` on each of the three configurations on commit CONFCOMMIT,
+These figures come from `signoff run` on each of the three configurations on commit 811a827,
 with the block extracted; "ends" are 0.75 and 0.85 V at 0 and 70 C at each corner, a row of its
 own in each configuration.
 
