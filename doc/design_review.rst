@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second read
 of the plan and the specification added cases C1 to C3. Each finding was worked through a
-concrete case. The last column names the bench, test or run that covers it. Figures come from the
-schematics in the sign-off run of 2026-12-25 on commit 5655e94, or from the runs named there
-(``doc/review_runs.md`` holds the review runs, made by ``make review``). Where a part is not built
-yet, the row says so and the finding stands in ``signoff/pending``.
+concrete case. The last column names the bench, test or run that covers it. Unless a row says
+otherwise, figures come from the sign-off run of 2026-12-25 on commit dcafa1d, with ota, cmfb and
+trim_dac extracted from their layouts and the other blocks as schematics, or from the runs named
+there (``doc/review_runs.md`` holds the review runs, made by ``make review``; ``doc/ends.md`` the
+supply and temperature ends, made by ``make ends``; ``doc/crossings.md`` the crossing corners).
+Figures in rows R1 to R13 that were not rerun since are marked with the commit of their run.
+Where a part is not built yet, the row says so and the finding stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,13 +24,14 @@ yet, the row says so and the finding stands in ``signoff/pending``.
      - At ss_cold the divider node settles by gate tunnelling, so a preset far from its
        leakage-balanced point is still outside the 0.1 C band (35 uV at VSENSE) at 1 ms.
      - binding (powerup)
-     - Preset from a switched rhigh tap at the divider's ratio, released with RST_N. The time
-       constant came out at 3.6 ms at ss_cold, not 0.2 to 0.7 ms, and the switch was too weak
-       there. Its well now sits on the divider node, and the NMOS capacitors' length matches the
-       balance ratio at tt and ss_cold within 18 ppm.
-     - ``startup`` and ``powerup`` pass at all three corners (power-up 0.76, 0.81 and 0.80 ms).
-       The sensing-core block bench prints the time constant (0.76, 3.56 and 0.16 ms), the
-       release error and dVSENSE/dVDD (0.074, 0.085 and 0.075).
+     - Preset at the divider's balance point, released with RST_N. The first fix, a switched
+       rhigh tap at the divider's ratio, did not track skew (R14); the divider is now symmetric
+       and preset to VDD/2 from two equal PMOS diodes, through a switch whose well sits on the
+       divider node.
+     - ``startup`` and ``powerup`` pass at all three corners (power-up 0.731, 0.807 and
+       0.756 ms). The sensing-core bench prints the time constant (0.26 to 3.75 ms over the
+       ends, longest at ss_cold, 0.75 V, 0 C), the release error and dVSENSE/dVDD (0.056 to
+       0.084).
    * - R2
      - STROBE and the capture of CMP on one edge make each bit read the previous decision, and
        bit 4 the latch's power-up state.
@@ -67,7 +71,7 @@ yet, the row says so and the finding stands in ``signoff/pending``.
      - The offset budget summed to exactly 0.5 mV and its reference point was undefined.
      - binding (offset)
      - offset_mv is abs(Vod)/5 at the amplifier input, where the DAC span is defined.
-     - ``calibration`` bench: worst of 10 samples 0.22, 0.28 and 0.31 mV.
+     - ``calibration`` bench: worst of 10 samples 0.275, 0.302 and 0.356 mV.
    * - R7
      - A sampled row runs at the typical corner alone unless it lists its corners.
      - binding (offset)
@@ -79,19 +83,20 @@ yet, the row says so and the finding stands in ``signoff/pending``.
      - CFB is 0.3 pF, and R1 and R2 are netlisted as eight series segments. The single-segment
        netlist shows less margin than eight segments, not more, because a lone instance puts
        half its capacitance at the virtual ground.
-     - ``stability`` bench (eight segments): 82, 82 and 89 degrees. Review run of the OTA block
-       bench with one segment: 70, 68 and 72 degrees.
+     - ``stability`` bench (eight segments): 78.0, 79.6 and 87.3 degrees. Review run of the OTA
+       block bench with one segment: R8ONE degrees.
    * - R9
      - Rs in series with one R1 falls with temperature and bends the gain.
      - binding (linearity, model_slope)
-     - Core current about 150 nA keeps Rs at 267, 476 and 164 kOhm, below 5 % of R1.
+     - Core current about 145 nA keeps Rs between 141 and 400 kOhm over the supply and
+       temperature ends of the three corners (sensing-core bench), below 5 % of R1.
      - ``sweep`` prints VSENSE - VREF; review run with VREF moved +/- 40 mV changes the slope by
-       0.61 % and 0.53 %. The model is not built yet.
+       R9SLOPE. The model is not built yet.
    * - R10
      - The divider follows VDD, so a 20 mV step moves the output by tens of C.
      - stretch (supply_step)
      - None in this design, as predicted. A supply-referenced divider is later work.
-     - ``supply`` bench: 3.3 C at tt.
+     - ``supply`` bench: 1.76 C at tt.
    * - R11
      - The judged bands lie below ngspice's default tolerances.
      - binding (powerup, linearity)
@@ -99,7 +104,7 @@ yet, the row says so and the finding stands in ``signoff/pending``.
        abstol 1e-15) made operating points fail or converge to false states, so those benches
        run at reltol 1e-5, vntol 1 nV and abstol 1 pA, which agree with a reltol 1e-6 operating
        point within 1 uV.
-     - Review run: power-up at reltol 1e-5 agrees with reltol 1e-4 within 0.0001 C at 3 ms.
+     - Review run: power-up at reltol 1e-5 agrees with reltol 1e-4 within R11DIFF C at 3 ms.
    * - R13
      - The input pair's gate-current mismatch flows through R1 parallel R2 in run but not in
        calibration, so part of it is never trimmed.
@@ -197,8 +202,8 @@ yet, the row says so and the finding stands in ``signoff/pending``.
        C away.
      - binding (powerup)
      - DONE rises ten clock cycles after CAL falls.
-     - ``powerup`` prints done_error_c, held to 0.1 C by the project's row done_settled: 0.004,
-       0.003 and 0.030 C.
+     - ``powerup`` prints done_error_c, held to 0.1 C by the project's row done_settled: 0.003,
+       0.013 and 0.001 C.
    * - C3
      - Hold slack at 0.75 V is not covered by the kit's Liberty corners, and the slow clock does
        not protect it.

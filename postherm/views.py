@@ -39,7 +39,8 @@ def without_cells(text):
 
 
 def row_bounds(config):
-    """{row: (bench, "min" or "max" or None)} from a configuration and the files it includes."""
+    """{row: (bench, "min" or "max" or None, corners or None for all)} from a configuration and
+    the files it includes."""
     bounds = {}
     data = tomllib.loads(config.read_text())
     include = data.get("include")
@@ -48,13 +49,13 @@ def row_bounds(config):
     for spec in data.get("spec", []):
         bench = spec["figure"].split(".", 1)[0]
         side = "min" if "min" in spec else "max" if "max" in spec else None
-        bounds[spec["name"]] = (bench, side)
+        bounds[spec["name"]] = (bench, side, spec.get("corners"))
     return bounds
 
 
 def worst_by_corner(path, bounds):
     """{row: {corner: worst value}} from a values.csv, worst by the row's bound (the largest
-    where it has none). A line that can't be read is an error."""
+    where it has none), at the row's own corners. A line that can't be read is an error."""
     worst = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -67,7 +68,7 @@ def worst_by_corner(path, bounds):
             except (TypeError, ValueError, IndexError, AttributeError):
                 raise ValueError(f"{path}, line {number}: no value or corner") from None
             row = line["row"]
-            if row not in bounds:
+            if row not in bounds or (bounds[row][2] is not None and corner not in bounds[row][2]):
                 continue
             pick = min if bounds[row][1] == "min" else max
             corners = worst.setdefault(row, {})
@@ -81,13 +82,15 @@ def run_schematics(bounds):
     config = FOLDER / "schematic.toml"
     config.write_text(without_cells((ROOT / CONFIG).read_text()))
     files = []
-    for bench in sorted({bench for bench, _ in bounds.values()}):
+    for bench in sorted({bench for bench, _, _ in bounds.values()}):
         out = FOLDER / "schematic" / bench
         command = ["signoff", "sim", str(config), bench, "--corner", ",".join(CORNERS), "--out", str(out)]
         print("running", " ".join(command), flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        # signoff sim exits non-zero where a row is missed, which this table shows as it is;
+        # a bench that gave no values leaves its cells empty and is counted below.
         values = ROOT / out / "spec" / "values.csv"
-        if result.returncode != 0 or not values.is_file():
+        if not values.is_file():
             print(f"  {bench}: no values ({result.stdout.strip()[-300:] or result.stderr.strip()[-300:]})")
             continue
         files.append(values)
@@ -122,7 +125,7 @@ def main(argv):
              "| row | bound | " + " | ".join(f"{corner} schematic | {corner} extracted" for corner in CORNERS) + " |",
              "|---|---|" + "---|---|" * len(CORNERS)]
     missing = 0
-    for row, (bench, side) in bounds.items():
+    for row, (bench, side, _) in bounds.items():
         cells = []
         for corner in CORNERS:
             for table in (schematic, extracted):

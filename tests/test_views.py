@@ -5,7 +5,8 @@ import pytest
 from postherm.views import without_cells, worst_by_corner
 
 CASES = Path(__file__).parent / "cases"
-BOUNDS = {"slope": ("sweep", "min"), "offset": ("calibration", "max"), "sense_spread": ("sweep", None)}
+BOUNDS = {"slope": ("sweep", "min", None), "offset": ("calibration", "max", None),
+          "sense_spread": ("sweep", None, None)}
 
 
 def test_worst_follows_each_rows_bound():
@@ -21,8 +22,13 @@ def test_worst_does_not_depend_on_the_order():
 
 
 def test_unknown_rows_are_left_out():
-    worst = worst_by_corner(CASES / "views_values.csv", {"offset": ("calibration", "max")})
+    worst = worst_by_corner(CASES / "views_values.csv", {"offset": ("calibration", "max", None)})
     assert set(worst) == {"offset"}
+
+
+def test_corners_outside_the_rows_own_are_left_out():
+    worst = worst_by_corner(CASES / "views_values.csv", {"offset": ("calibration", "max", ["tt"])})
+    assert worst == {"offset": {"tt": 0.4}}
 
 
 def test_garbled_value_fails():
