@@ -84,14 +84,14 @@ Where a part is not built yet, the row says so and the finding stands in ``signo
        netlist shows less margin than eight segments, not more, because a lone instance puts
        half its capacitance at the virtual ground.
      - ``stability`` bench (eight segments): 78.0, 79.6 and 87.3 degrees. Review run of the OTA
-       block bench with one segment: R8ONE degrees.
+       block bench with one segment: 66.7, 67.4 and 65.8 degrees.
    * - R9
      - Rs in series with one R1 falls with temperature and bends the gain.
      - binding (linearity, model_slope)
      - Core current about 145 nA keeps Rs between 141 and 400 kOhm over the supply and
        temperature ends of the three corners (sensing-core bench), below 5 % of R1.
      - ``sweep`` prints VSENSE - VREF; review run with VREF moved +/- 40 mV changes the slope by
-       R9SLOPE. The model is not built yet.
+       0.08 % and 0.70 %. The model is not built yet.
    * - R10
      - The divider follows VDD, so a 20 mV step moves the output by tens of C.
      - stretch (supply_step)
@@ -104,7 +104,7 @@ Where a part is not built yet, the row says so and the finding stands in ``signo
        abstol 1e-15) made operating points fail or converge to false states, so those benches
        run at reltol 1e-5, vntol 1 nV and abstol 1 pA, which agree with a reltol 1e-6 operating
        point within 1 uV.
-     - Review run: power-up at reltol 1e-5 agrees with reltol 1e-4 within R11DIFF C at 3 ms.
+     - Review run: power-up at reltol 1e-5 agrees with reltol 1e-4 within 0.0001 C at 3 ms.
    * - R13
      - The input pair's gate-current mismatch flows through R1 parallel R2 in run but not in
        calibration, so part of it is never trimmed.
