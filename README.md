@@ -35,13 +35,37 @@ Figures from the sign-off run `signoff run signoff/postherm.toml` of 2026-12-25 
 dcafa1d, with ota, cmfb and trim_dac simulated from their extracted layouts (Magic, capacitance
 only) and the other blocks from their schematic netlists (kit junction areas, estimated wire
 loads). Beside each corner stands the same row with every block as a schematic, from `make views`
-on commit SCHEMCOMMIT (`doc/views.md`). Where a row has mismatch samples or supply and
+on commit d8054bb (`doc/views.md`). Where a row has mismatch samples or supply and
 temperature ends, the figure is the worst of them. No figure comes from a model. The datasheet
 (`doc/datasheet.md`) gives more figures and the curves.
 
 | row | limit | tt sch. | tt extr. | ss_cold sch. | ss_cold extr. | ff_hot sch. | ff_hot extr. |
 |---|---|---|---|---|---|---|---|
-SCHEMROWS
+| output slope, 30 to 45 C (mV/C) | at least 0.8 | 2.878 | 2.877 | 2.848 | 2.849 | 2.780 | 2.780 |
+| deviation from the two-point line (C) | at most 0.25 | 0.008 | 0.008 | 0.028 | 0.026 | 0.007 | 0.007 |
+| offset after calibration, 10 samples (mV) | at most 0.5 | 0.276 | 0.275 | 0.256 | 0.302 | 0.396 | 0.356 |
+| differential phase margin (deg) | at least 55 | 78.4 | 78.0 | 80.0 | 79.6 | 87.4 | 87.3 |
+| common-mode phase margin (deg) | at least 45 | 73.0 | 72.1 | 74.1 | 73.2 | 73.8 | 72.9 |
+| supply ramp to output within 0.1 C (ms) | at most 1 | 0.731 | 0.731 | 0.805 | 0.807 | 0.756 | 0.756 |
+| same, 10 samples (ms) | at most 1 | 0.757 | 0.756 | 0.809 | 0.809 | 0.756 | 0.756 |
+| same, supply and temperature ends (ms) | at most 1 | 0.771 | 0.772 | 0.808 | 0.808 | 0.756 | 0.757 |
+| output error when DONE rises (C) | at most 0.1 | 0.003 | 0.003 | 0.031 | 0.013 | 0.001 | 0.001 |
+| same, 10 samples (C) | at most 0.1 | 0.012 | 0.011 | 0.023 | 0.023 | 0.001 | 0.001 |
+| same, supply and temperature ends (C) | at most 0.1 | 0.009 | 0.009 | 0.031 | 0.020 | 0.003 | 0.003 |
+| settled after a dip to 0.3 V (ms) | at most 1 | 0.623 | 0.623 | 0.698 | 0.700 | 0.648 | 0.648 |
+| output error when DONE rises after the dip (C) | at most 0.1 | 0.003 | 0.003 | 0.031 | 0.013 | 0.001 | 0.001 |
+| self-biased blocks settled, worst ramp (ms) | at most 1 | 0.157 | 0.157 | 0.158 | 0.158 | 0.157 | 0.157 |
+| diode below threshold, worst end (mV) | at least 50 | 82.7 | 82.7 | 93.8 | 93.8 | 68.2 | 68.2 |
+| supply power at 0.8 V (uW) | at most 1.3 at tt | 0.773 | 0.773 |  |  |  |  |
+| output noise, 0.1 to 10 Hz, `.noise` estimate (C rms) | at most 0.1 | 0.041 | 0.041 | 0.039 | 0.039 | 0.043 | 0.043 |
+| output shift for a 20 mV supply step (C) | stretch, at most 1 | 1.75 (missed) | 1.76 (missed) |  |  |  |  |
+| reset test in Icarus, unknown outputs (no transistors) | 0 | 0 | 0 | | | | |
+
+With mismatch, an extracted netlist holds its devices in another order than the schematic, and
+ngspice draws mismatch in netlist order, so the two runs' samples are not the same draws: compare
+the worst of ten samples, not one sample with another. The offset before calibration, printed
+only, reads 3.2 mV extracted against 2.0 mV on the schematic at tt; no run has separated the draw
+order from the layout's own effect on it.
 
 The three drawn blocks each pass their own configuration (`signoff run signoff/ota.toml`,
 `cmfb.toml`, `trim_dac.toml`) with `SIGNOFF PASS`: zero DRC errors, an LVS match and one row from

@@ -11,9 +11,9 @@ comparator, and DONE tells the host when the output is valid.
 Unless a row names another run, every figure below comes from the sign-off run
 (`signoff run signoff/postherm.toml`) of 2026-12-25 on commit dcafa1d, in which ota, cmfb and
 trim_dac are simulated from their extracted layouts (Magic, capacitance only) and the other blocks
-from their schematic netlists with the kit's junction areas and estimated wire loads. The same
-rows with every block as a schematic are in `doc/views.md` (`make views`). No figure comes from a
-model.
+from their schematic netlists with the kit's junction areas and estimated wire loads. The README's
+results table gives every row with every block as a schematic beside the extracted figure, from
+`make views` on commit d8054bb (`doc/views.md`). No figure comes from a model.
 
 ## Operation
 
