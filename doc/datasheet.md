@@ -89,6 +89,24 @@ the sensing core.
 The supply-step row misses its stretch bound: the divider follows VDD, so a 20 mV step moves the
 output by 1.76 C at tt, read 3.5 ms after the step. A supply-referenced divider is later work.
 
+### Schematic against extracted
+
+The main rows with every block as a schematic (sch.) and with ota, cmfb and trim_dac extracted
+(extr.), worst of samples and ends where the row has them (`doc/views.md`, commit d8054bb, and
+the sign-off run above):
+
+| figure | tt sch. | tt extr. | ss_cold sch. | ss_cold extr. | ff_hot sch. | ff_hot extr. |
+|---|---|---|---|---|---|---|
+| output slope (mV/C) | 2.878 | 2.877 | 2.848 | 2.849 | 2.780 | 2.780 |
+| offset after calibration (mV) | 0.276 | 0.275 | 0.256 | 0.302 | 0.396 | 0.356 |
+| differential phase margin (deg) | 78.4 | 78.0 | 80.0 | 79.6 | 87.4 | 87.3 |
+| power-up, 10 samples (ms) | 0.757 | 0.756 | 0.809 | 0.809 | 0.756 | 0.756 |
+| output error when DONE rises, ends (C) | 0.009 | 0.009 | 0.031 | 0.020 | 0.003 | 0.003 |
+| output noise (C rms) | 0.041 | 0.041 | 0.039 | 0.039 | 0.043 | 0.043 |
+
+The drawn blocks add little: the slope moves by 0.001 mV/C and the phase margins by under 1
+degree. The offset samples are other draws on the two netlists (README, Results).
+
 ### Sensing core tolerances
 
 The kit's mismatch models vary threshold, mobility and size only. Two effects that they leave out
