@@ -133,7 +133,8 @@ Where a part is not built yet, the row says so and the finding stands in ``signo
        preset error, time constant and predicted VSENSE error at 1 ms for every corner, end and
        sample (worst 23.9 uV, ss_cold, 0.75 V, 0 C), and the balance error per pA of well
        leakage on VG (0.005 to 0.16 mV) and per % of gate-current mismatch (0.20 to 0.51 mV).
-       ``make crossings`` runs power-up at sf and fs. All in the sign-off run named above.
+       ``make crossings`` runs power-up at sf and fs: settled at 0.764 ms at both, DONE at most
+       0.0045 C off, preset error 0.012 and 0.0002 mV (``doc/crossings.md``).
    * - R15
      - The sensing diode (2/4 um at 157 nA) sat 1 mV above its threshold at tt, in moderate
        inversion.
