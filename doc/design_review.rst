@@ -180,9 +180,13 @@ Where a part is not built yet, the row says so and the finding stands in ``signo
        operating points and DC sweeps on KLU and sweeps temperature upwards. Benches whose
        supply ramps from 0 V start their transient from that state, which removed a singular
        first operating point at ss_cold under mismatch once the blocks were extracted.
-     - Every post refuses a run with a transient fallback. ``make ends`` runs every channel
-       bench at 0.75 and 0.85 V and 0 and 70 C at each corner (``doc/ends.md``); the sign-off
-       run solved every sample and end of its rows.
+     - Every channel bench's post refuses a run with a transient fallback. ``make ends`` runs
+       every channel bench at 0.75 and 0.85 V and 0 and 70 C at each corner with the drawn
+       blocks extracted: 108 of 108 runs solved with no fallback (``doc/ends.md``). The
+       sensing-core block bench still falls back in the first point of its DC sweeps at ss and
+       0.85 V (0 and 70 C; signoff notes it); its operating points solve, and the bench checks
+       each sweep against them within 20 uV and prints an error otherwise (design note
+       Operating point of the symmetric divider).
    * - R21
      - sweep, noise, supply and stability tied the control lines to the rails, and the power-up
        reference stage took them from ideal sources.

@@ -78,8 +78,9 @@ corner, and the model, the logic's bench around it and the OpenROAD flow are not
 ## Running it
 
 You need the tools of this machine's image: ngspice 45 with XSPICE and its Icarus co-simulation
-library (`ivlng.so`), Icarus Verilog, Python 3.11 with NumPy, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a verdict of `SIGNOFF PASS` from
+library (`ivlng.so`), Icarus Verilog, Python 3.11 with NumPy and KLayout's Python module
+(`klayout`, installed from `requirements.txt`), Magic and netgen (which `signoff` runs for LVS and
+extraction), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a verdict of `SIGNOFF PASS` from
 `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
@@ -87,7 +88,8 @@ Set up and run the channel at typical (temperature sweep and power-up with the l
 
     python3 -m pip install -r requirements.txt && make channel
 
-Run the tests (measurement unit tests, the logic's Icarus tests and the whole sign-off):
+Run the tests (measurement unit tests, the logic's Icarus tests, the kit-rules measurement of
+the drawn blocks, and the whole sign-off of the channel and of each drawn block):
 
     make test
 
