@@ -40,10 +40,7 @@ Xlines vdd 0 0 preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t1
 
 .endif
 
-* Lower gmin to 0.1 pS and shunt every node with the same conductance, so that the last step of
-* gmin stepping solves the matrix of the step before it. Against the kit's default gmin this
-* moves the output by at most 0.03 mV (0.01 C).
-.option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 gmin=1e-13 rshunt=1e13
+.include benches/solver.spice
 .control
 set num_threads=1
 set wr_singlescale

@@ -30,10 +30,8 @@ VZN outn amp_n dc 0 ac 0
 IZP 0 outp dc 0 ac 0
 IZN 0 outn dc 0 ac 0
 
-* Lower gmin to 0.1 pS and shunt every node with the same conductance, so that the last step of
-* gmin stepping solves the matrix of the step before it. Against the kit's default gmin this
-* moves the output by at most 0.03 mV (0.01 C).
-.option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 klu gmin=1e-13 rshunt=1e13
+.include benches/solver.spice
+.option klu
 * The divider node floats on gate leakage alone; start Newton near its balance point.
 .nodeset v(xcore.vg)={0.5*vdd}
 .control

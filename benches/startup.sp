@@ -19,10 +19,8 @@ Xlines vdd 0 preset_in preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t1
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half done run_lines code=16
 Xload 0 outp outn done host_load
 
-* Lower gmin to 0.1 pS and shunt every node with the same conductance, so that the last step of
-* gmin stepping solves the matrix of the step before it. Against the kit's default gmin this
-* moves the output by at most 0.03 mV (0.01 C).
-.option reltol=1e-5 vntol=1e-9 abstol=1e-12 itl1=500 pivrel=1e-2 gmin=1e-13 rshunt=1e13
+.include benches/solver.spice
+.option pivrel=1e-2
 * The divider node floats on gate leakage alone; start Newton near its balance point.
 .nodeset v(xanalog.xcore.vg)={0.5*vdd}
 .control

@@ -34,13 +34,20 @@ def channel_runs():
                    "--samples", "0", "-j", "2", "--out", f"build/crossings/{bench}"]
         print("running", " ".join(command), flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        table = results[bench] = {corner: None for corner in SKEWED}
-        for line in result.stdout.splitlines():
-            match = SUMMARY.match(line)
-            if match and match.group(1) == bench and match.group(2) in table:
-                table[match.group(2)] = dict(item.split("=", 1) for item in match.group(3).split(", ")
-                                             if "=" in item)
+        results[bench] = corner_figures(result.stdout, bench, list(SKEWED))
     return results
+
+
+def corner_figures(stdout, bench, corners):
+    """{corner: {figure: text} or None} from the summary lines that signoff sim prints, one a
+    corner; a corner with no line, or a line with no figures, stays None."""
+    table = {corner: None for corner in corners}
+    for line in stdout.splitlines():
+        match = SUMMARY.match(line)
+        if match and match.group(1) == bench and match.group(2) in table:
+            figures = dict(item.split("=", 1) for item in match.group(3).split(", ") if "=" in item)
+            table[match.group(2)] = figures or None
+    return table
 
 
 def main(argv):

@@ -112,7 +112,7 @@ and wide-line spaces on them (both also run by `make test`).
 | `rtl/postherm_cal.sv` | calibration sequencer and thermometer decoder |
 | `benches/` | the sign-off benches, plain ngspice decks; `benches/blocks/` holds the block benches |
 | `postherm/` | the benches' measurements, the kit-rules measurement of the drawn blocks, and the runners for block benches, crossings, review runs, the ends grid, the schematic view and plots |
-| `signoff/` | the channel's sign-off configuration, one configuration of kind analog for each drawn block, the locked limits and the pending list |
+| `signoff/` | the channel's sign-off configuration, one configuration of kind analog for each drawn block (their kit and corners in `signoff/common/analog.toml`), the locked limits and the pending list |
 | `tests/` | unit tests, the logic's Icarus tests, planted faults and test inputs |
 | `doc/` | datasheet, design review, design notes and recorded runs |
 

@@ -154,7 +154,8 @@ are the limit.
 ## Blocks
 
 Currents come from the block benches on the schematics at tt (`python3 -m postherm.blocks BENCH
-tt`); the OTA and CMFB figure is the ota_loop bench's 791 nA split by design.
+tt`, run on the tree of commit dcafa1d); the OTA and CMFB figure is the ota_loop bench's 791 nA
+split by design.
 
 | block | function | current at tt |
 |---|---|---|
@@ -191,7 +192,8 @@ own in each configuration.
 The input pair is a two-row common-centroid quad with dummies, the CMFB pair interleaved as B A A B with a dummy at each end, and
 the DAC's 31 units, half cell and foot sit in a common-centroid array with a ring of dummies. The
 rhigh averaging resistors of cmfb are folded into a compact block. `make rules` measures two of
-the kit's rules on the three GDS files (`postherm/kit_rules.py`): the largest distance from N+
+the kit's rules on the three GDS files (`postherm/kit_rules.py`; figures from `.ci/run` on commit
+4c51554): the largest distance from N+
 outside a well to a substrate tie (LU.b, at most 20 um) is 1.9, 1.8 and 4.3 um in ota, cmfb and
 trim_dac, and the smallest space beside a wide Metal1 line (M1.e, at least 0.22 um) is 0.32 um in
 ota and 0.35 um in trim_dac.
