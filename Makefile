@@ -8,9 +8,10 @@ BUILD := build
 DRAWN := ota cmfb trim_dac
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all rtl layout rules channel test unit rtl-test signoff crossings review views ends plots clean
+.PHONY: all rtl model layout flow rules channel test unit rtl-test signoff crossings review views ends
+.PHONY: model-records logic-supply plots clean
 
-all: rtl layout
+all: rtl model layout flow
 
 # compile the calibration logic for d_cosim
 rtl: $(BUILD)/rtl/postherm_cal.vvp
@@ -19,11 +20,23 @@ $(BUILD)/rtl/postherm_cal.vvp: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
+# compile the channel's Verilog-A model
+model: $(BUILD)/model/postherm.osdi
+
+$(BUILD)/model/postherm.osdi: model/postherm.va
+	mkdir -p $(BUILD)/model
+	openvaf model/postherm.va -o $@
+
 # draw the amplifier blocks
 layout: $(GDS)
 
 $(GDS): layout/draw.py $(DRAWN:%=layout/%.py)
 	$(PYTHON) layout/draw.py $(DRAWN)
+
+# calibration logic through the stock OpenROAD flow, then its routed netlist as SPICE
+flow:
+	$(PYTHON) -m postherm.flow
+	$(PYTHON) -m postherm.gate_netlist
 
 # the kit's latch-up tie distance and wide-line spaces, measured on the drawn blocks
 rules: layout
@@ -44,7 +57,7 @@ rtl-test:
 	sh tests/rtl/run.sh reset_test unknown_outputs wrong_reset_levels
 	sh tests/rtl/run.sh cal_tb failures
 
-signoff: rtl layout
+signoff: rtl model layout flow
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
@@ -66,6 +79,24 @@ views: rtl layout
 # every channel bench at the supply and temperature ends of each corner (doc/ends.md)
 ends: rtl layout
 	$(PYTHON) -m postherm.ends doc/ends.md
+
+# model records outside CI: the fitted model's transfer at 0.1 C steps and 1,000 calibrations
+# at each corner, then the records document from both section files
+model-records: rtl model layout
+	status=0; \
+	$(PYTHON) -m postherm.model_records transfer doc/model_records_transfer.md || status=1; \
+	$(PYTHON) -m postherm.calibration_record doc/model_records_calibration.md || status=1; \
+	$(PYTHON) -m postherm.model_records join doc/model_records.md || status=1; \
+	exit $$status
+
+# the logic's supply current from the routed netlist in transistors, outside CI because one
+# corner's transient takes over a quarter of an hour
+logic-supply: flow
+	mkdir -p $(BUILD)/logic_supply
+	printf 'include = "signoff/postherm.toml"\n\n[[bench]]\nname = "logic_supply"\ndeck = "benches/logic_supply.sp"\nminutes = 90\n' \
+		> $(BUILD)/logic_supply/logic_supply.toml
+	signoff sim $(BUILD)/logic_supply/logic_supply.toml logic_supply --corner tt,ss_cold,ff_hot \
+		--samples 0 -j 3 --out $(BUILD)/logic_supply/run
 
 # datasheet curves from the last sign-off run
 plots: layout

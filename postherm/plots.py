@@ -85,6 +85,23 @@ def offsets(runs, output):
     save(fig, output / "offsets.png")
 
 
+def model_agreement(runs, output):
+    """Model's differential output less the transistors', each corner, from the model bench."""
+    fig, axis = figure()
+    for corner in CORNERS:
+        folder = runs / "model" / corner
+        model_temperature, model = rising(read_wrdata(folder / "model_sweep.dat"))
+        temperature, transistors = rising(read_wrdata(folder / "transistors.dat"))
+        model_vod = np.interp(temperature, model_temperature, model["v(outp)"] - model["v(outn)"])
+        difference = model_vod - (transistors["v(outp)"] - transistors["v(outn)"])
+        axis.plot(temperature, difference * 1e3, label=corner)
+    axis.axvspan(30, 45, color="grey", alpha=0.15)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("model less transistors (mV)")
+    axis.legend()
+    save(fig, output / "model_agreement.png")
+
+
 def main(argv):
     if len(argv) != 3:
         print(USAGE, file=sys.stderr)
@@ -95,6 +112,7 @@ def main(argv):
     powerup(runs, output)
     loop_gain(runs, output)
     offsets(runs, output)
+    model_agreement(runs, output)
     return 0
 
 
