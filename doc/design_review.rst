@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, and a second read
 of the plan and the specification added cases C1 to C3. Each finding was worked through a
 concrete case. The last column names the bench, test or run that covers it. Unless a row says
-otherwise, figures come from the sign-off run of 2026-12-25 on commit dcafa1d, with ota, cmfb and
+otherwise, figures come from the sign-off run of 2026-12-25 on commit c0c66fa, with ota, cmfb and
 trim_dac extracted from their layouts and the other blocks as schematics, or from the runs named
 there (``doc/review_runs.md`` holds the review runs, made by ``make review``; ``doc/ends.md`` the
 supply and temperature ends, made by ``make ends``; ``doc/crossings.md`` the crossing corners).
@@ -39,8 +39,11 @@ Where a part is not built yet, the row says so and the finding stands in ``signo
      - STROBE rises on the falling edge after two cycles of integration, CMP is captured on the
        next rising edge, and EQ resets the comparator's SR latch.
      - ``tests/rtl/cal_tb.sv`` (offsets 0.1 LSB either side of every code boundary, 0 failures
-       in 5376 checks); the ``calibration`` bench prints each decision beside the sign of the
-       output at its strobe.
+       in 5376 checks); the ``logic`` bench around the model (offsets 0.1 LSB either side of
+       every boundary, failing on a line or a captured CMP between 20 and 80 % of VDD at a capture
+       edge: 0 failures in 1650 checks over 108 runs), whose planted fault
+       ``capture_on_strobe_edge.patch`` takes CMP on the strobe's own edge and is caught; the
+       ``calibration`` bench prints each decision beside the sign of the output at its strobe.
    * - R3
      - At ff_hot, charge left on the Miller capacitors after EQ decides a following small
        residual wrongly.
@@ -91,7 +94,8 @@ Where a part is not built yet, the row says so and the finding stands in ``signo
      - Core current about 145 nA keeps Rs between 141 and 400 kOhm over the supply and
        temperature ends of the three corners (sensing-core bench), below 5 % of R1.
      - ``sweep`` prints VSENSE - VREF; review run with VREF moved +/- 40 mV changes the slope by
-       0.08 % and 0.70 %. The model is not built yet.
+       0.08 % and 0.70 %. The model carries rsense(T) fitted at each corner, and its slope agrees
+       with the transistors' within 0.39 % (row model_slope, every corner).
    * - R10
      - The divider follows VDD, so a 20 mV step moves the output by tens of C.
      - stretch (supply_step)
@@ -164,6 +168,18 @@ Where a part is not built yet, the row says so and the finding stands in ``signo
        every corner, end and crossing (``make crossings``). Every current source is in
        saturation everywhere; the least margin is the NBIAS diode's 2.4 mV at ff_hot with slow
        passives. Units to S1N and S1P agree within 1e-4 %.
+   * - R18
+     - The power figure adds a typed 30 nA for the logic; a synthesis of the sequencer leaks
+       about 10 nA at tt but 250 to 290 nA at ff and 70 C.
+     - major (power figure)
+     - Not fixed. The flow's routed netlist (217 cells, 17 flip-flops) is written as SPICE of
+       the kit's standard cells and simulated in the reset and run states by
+       ``benches/logic_supply.sp`` (``make logic-supply``), but one corner's transient takes over
+       a quarter of an hour and stopped with "timestep too small" in some runs, so it is not in
+       CI and the power figure keeps the estimate. Holding the code in latches and gating the
+       sequencer's supply after DONE would cut the figure at ff and 70 C.
+     - Listed in ``signoff/pending`` (review_r18_logic_current) with the figures measured so
+       far.
    * - R19
      - A brown-out with RST_N held high: DONE rose again at half supply with the output 2.6 C
        (tt) and 57 C (ss_cold) off.

@@ -59,8 +59,8 @@ module postherm_analog(VDD, VSS, VREF, PRESET, CAL, EQ, STROBE,
     // comparator
     parameter real cmp_threshold = -0.1452e-3;          // V, differential at its inputs
     parameter real cmp_width = 0.1 from (0:inf);        // V, input that starts the latch at full swing
-    parameter real cmp_tau = 0.3953e-9 from (0:inf);    // s, regeneration time constant
-    parameter real cmp_latch_tau = 15.13e-9 from (0:inf); // s, output latch
+    parameter real cmp_tau = 0.4473e-9 from (0:inf);    // s, regeneration time constant
+    parameter real cmp_latch_tau = 14.81e-9 from (0:inf); // s, output latch
     parameter real eq_tau = 0.5e-6 from (0:inf);        // s, output equaliser
 
     // supply

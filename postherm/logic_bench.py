@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from postherm import measure
 from postherm.measure import MeasureError, read_wrdata
 
 USAGE = "usage: python3 -m postherm.logic_bench [FOLDER] [--jobs N] (FOLDER defaults to $SIGNOFF_DIR)"
@@ -317,14 +318,7 @@ def crossings(time, value, threshold, rising):
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
         raise MeasureError("need two equal series of at least two points")
-    above = value > threshold
-    if rising:
-        indices = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        indices = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[indices], time[indices + 1]
-    v0, v1 = value[indices], value[indices + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return measure._crossings(time, value, threshold, rising)
 
 
 def level(value, vdd):

@@ -190,18 +190,23 @@ def trim_drift(temperature, low, high, codes=(0, 31), centre=TSENSE0):
 def compression_fit(vod, vid, gain, swing):
     """Offset and the square and cube terms of the extra input that the amplifier needs for an
     output vod, beyond the model's own tanh limit: vid = -vos + c2 vod^2 + c3 vod^3."""
+    vod, vid = np.asarray(vod, dtype=float), np.asarray(vid, dtype=float)
+    if vod.shape != vid.shape:
+        raise MeasureError("static transfer: output and input differ in length")
     order = np.argsort(vod)
-    vod, vid = measure._check_series(np.asarray(vod)[order], np.asarray(vid)[order], "static transfer")
+    vod, vid = measure._check_series(vod[order], vid[order], "static transfer")
     if np.max(np.abs(vod)) >= swing:
         raise MeasureError("static transfer reaches the model's swing limit")
     extra = vid - swing / gain * np.arctanh(vod / swing)
     basis = np.column_stack([np.ones_like(vod), vod ** 2, vod ** 3])
     (constant, square, cube), *_ = np.linalg.lstsq(basis, extra, rcond=None)
-    if cube < 0:
-        raise MeasureError(f"negative cube term {cube:.4g}: the amplifier expands, against the model")
-    # The model's transfer must not fold back, or Newton can find two outputs for one input.
-    if square ** 2 >= 3 * cube / gain:
-        raise MeasureError(f"square term {square:.4g} folds the model's transfer back")
+
+    # Drop both terms where they would make the amplifier expand or fold the model's transfer
+    # back, because Newton can then find two outputs for one input. The offset alone is kept.
+    if cube < 0 or square ** 2 >= 3 * cube / gain:
+        print(f"note: compression terms dropped (square {square:.4g}, cube {cube:.4g}), "
+              "because they would expand or fold the transfer")
+        constant, square, cube = float(np.mean(extra)), 0.0, 0.0
     residual = float(np.max(np.abs(extra - basis @ np.array([constant, square, cube]))))
     return -float(constant), float(square), float(cube), residual
 
@@ -254,7 +259,7 @@ def threshold(decisions):
     return (max(lows) + min(highs)) / 2
 
 
-def latch_fit(decision_time, decision_time_fast, width, overdrive=0.1e-3, ratio=10.0):
+def latch_fit(decision_time, decision_time_fast, width, overdrive=1e-3, ratio=10.0):
     """Regeneration and output-latch time constants of the model's comparator from its decision
     times at one overdrive and at ratio times it. The latch regenerates in tau ln(width / input),
     so the two times differ by tau ln(ratio); the rest is the output latch crossing half supply."""

@@ -187,13 +187,23 @@ def test_compression_fit_recovers_its_terms():
     assert residual < 1e-12
 
 
-def test_compression_that_expands_or_folds_fails():
+def test_compression_that_expands_or_folds_keeps_the_offset_alone():
     vod = np.linspace(-0.2, 0.2, 41)
     linear = 0.6 / 1000 * np.arctanh(vod / 0.6)
+    for extra in (-0.03 * vod ** 3, 0.05 * vod ** 2 + 1e-3 * vod ** 3):
+        offset, square, cube, residual = model_fit.compression_fit(vod, linear - 0.2e-3 + extra,
+                                                                   1000.0, 0.6)
+        assert (square, cube) == (0.0, 0.0)
+        assert offset == pytest.approx(0.2e-3 - np.mean(extra), rel=1e-9)
+        assert residual == pytest.approx(np.max(np.abs(extra - np.mean(extra))), rel=1e-9)
+
+
+def test_compression_of_a_garbled_transfer_fails():
+    vod = np.linspace(-0.2, 0.2, 41)
     with pytest.raises(MeasureError):
-        model_fit.compression_fit(vod, linear - 0.03 * vod ** 3, 1000.0, 0.6)
+        model_fit.compression_fit(vod, np.full(40, 1e-3), 1000.0, 0.6)
     with pytest.raises(MeasureError):
-        model_fit.compression_fit(vod, linear + 0.05 * vod ** 2 + 1e-3 * vod ** 3, 1000.0, 0.6)
+        model_fit.compression_fit(vod * 4, vod, 1000.0, 0.6)
 
 
 # comparator
@@ -222,8 +232,8 @@ def test_threshold_needs_both_decisions_in_order():
 
 def test_latch_fit_recovers_both_time_constants():
     tau, latch, width = 0.3e-9, 20e-9, 0.1
-    slow = tau * math.log(width / 0.1e-3) + latch * math.log(2)
-    fast = tau * math.log(width / 1e-3) + latch * math.log(2)
+    slow = tau * math.log(width / 1e-3) + latch * math.log(2)
+    fast = tau * math.log(width / 10e-3) + latch * math.log(2)
     assert model_fit.latch_fit(slow, fast, width) == pytest.approx((tau, latch), rel=1e-9)
 
 

@@ -53,20 +53,22 @@ repeat 18
   end
 end
 
-* decision times with 0.1 mV and 1 mV above the threshold
-let overdrive = ($low + $high)/2 + 0.1e-3
-set overdrive = "$&overdrive"
-alter VDIF dc = $overdrive
-tran 1n 5u
-let half = v(vdd)[0]/2
-meas tran decision_time trig v(strobe) val=$&half rise=1 targ v(cmp) val=$&half rise=1
-echo "decision_time_s = $&decision_time"
+* decision times with 1 mV and 10 mV above the threshold, on the bisection's own time step
+* Close to the threshold the simulated latch decides erratically: at tt and 0.85 V it decided
+* low 0.1 mV above the threshold that the bisection had found.
 let overdrive = ($low + $high)/2 + 1e-3
 set overdrive = "$&overdrive"
 alter VDIF dc = $overdrive
-tran 1n 5u
+tran 5n 5u
 let half = v(vdd)[0]/2
-meas tran decision_time_fast trig v(strobe) val=$&half rise=1 targ v(cmp) val=$&half rise=1
+meas tran decision_time trig v(strobe) val=$&half td=1.5u rise=1 targ v(cmp) val=$&half td=1.5u rise=1
+echo "decision_time_s = $&decision_time"
+let overdrive = ($low + $high)/2 + 10e-3
+set overdrive = "$&overdrive"
+alter VDIF dc = $overdrive
+tran 5n 5u
+let half = v(vdd)[0]/2
+meas tran decision_time_fast trig v(strobe) val=$&half td=1.5u rise=1 targ v(cmp) val=$&half td=1.5u rise=1
 echo "decision_time_fast_s = $&decision_time_fast"
 .endc
 .end

@@ -32,11 +32,14 @@ V(OUTP) - V(OUTN) rises with temperature, about 4 (VREF - VSENSE).
 ## Results
 
 Figures from the sign-off run `signoff run signoff/postherm.toml` of 2026-12-25 on commit
-dcafa1d, with ota, cmfb and trim_dac simulated from their extracted layouts (Magic, capacitance
+c0c66fa, with ota, cmfb and trim_dac simulated from their extracted layouts (Magic, capacitance
 only) and the other blocks from their schematic netlists (kit junction areas, estimated wire
 loads). Beside each corner stands the same row with every block as a schematic, from `make views`
 on commit d8054bb (`doc/views.md`). Where a row has mismatch samples or supply and
-temperature ends, the figure is the worst of them. No figure comes from a model. The datasheet
+temperature ends, the figure is the worst of them. The model and logic rows at the end come from
+the same sign-off run: the model's slope against the transistors' and the gain come from the
+`model` bench (blocks as in that run, the model fitted at each corner), the logic bench from the
+model, and the flow from the kit's Liberty at its own corners. The datasheet
 (`doc/datasheet.md`) gives more figures and the curves.
 
 | row | limit | tt sch. | tt extr. | ss_cold sch. | ss_cold extr. | ff_hot sch. | ff_hot extr. |
@@ -60,6 +63,11 @@ temperature ends, the figure is the worst of them. No figure comes from a model.
 | output noise, 0.1 to 10 Hz, `.noise` estimate (C rms) | at most 0.1 | 0.041 | 0.041 | 0.039 | 0.039 | 0.043 | 0.043 |
 | output shift for a 20 mV supply step (C) | stretch, at most 1 | 1.75 (missed) | 1.76 (missed) |  |  |  |  |
 | reset test in Icarus, unknown outputs (no transistors) | 0 | 0 | 0 | | | | |
+| model slope against the transistors, 30 to 45 C (%) | at most 5 |  | 0.071 |  | 0.096 |  | 0.387 |
+| gain from VSENSE to the outputs, fitted (model) | 3.8 to 4.2 |  | 3.983 |  | 3.979 |  | 3.978 |
+| logic bench around the model, failures (1650 checks) | 0 |  | 0 | | | | |
+| flow: worst setup and hold slack, slow / fast Liberty, 5 % derate (ns) | at least 0 |  | 1.121 / 0.121 | | | | |
+| flow: routing, DRC and antenna violations | 0 |  | 0 | | | | |
 
 With mismatch, an extracted netlist holds its devices in another order than the schematic, and
 ngspice draws mismatch in netlist order, so the two runs' samples are not the same draws: compare
@@ -71,16 +79,26 @@ The three drawn blocks each pass their own configuration (`signoff run signoff/o
 `cmfb.toml`, `trim_dac.toml`) with `SIGNOFF PASS`: zero DRC errors, an LVS match and one row from
 the block bench with the block extracted (datasheet, Layout).
 
-`signoff run signoff/postherm.toml` ends in `SIGNOFF OPEN`: every binding row is met at every
-corner, and the model, the logic's bench around it and the OpenROAD flow are not built yet.
-`signoff/pending` lists them, and every other open item, with its reason.
+The model, logic and flow rows ran only in the sign-off run, so their schematic columns are
+empty; the logic and flow rows sit at one corner, and the flow's slack is at the kit's Liberty
+corners (1.08 V, 125 C and 1.32 V, -40 C).
+
+`signoff run signoff/postherm.toml` ends in `SIGNOFF PASS`: every binding row is met at every
+corner, the model follows the transistors' slope within 0.39 %, and the four planted faults
+(no preset switch, a feedback segment left out, the comparator captured on the strobe's own edge,
+and a DAC gate line without its via in trim_dac's own configuration) are caught. Two design-review
+items stay open in `signoff/pending`: the logic's supply current in the power figure is still an
+estimate of 30 nA, and one transition case of R3 keeps the code above the ideal one (within the
+offset limit). The stretch supply-step row is missed (1.76 C against 1 C).
 
 ## Running it
 
 You need the tools of this machine's image: ngspice 45 with XSPICE and its Icarus co-simulation
-library (`ivlng.so`), Icarus Verilog, Python 3.11 with NumPy and KLayout's Python module
+library (`ivlng.so`), Icarus Verilog, OpenVAF, Yosys with `read_slang`, OpenROAD and the
+OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with NumPy and KLayout's Python module
 (`klayout`, installed from `requirements.txt`), Magic and netgen (which `signoff` runs for LVS and
-extraction), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a verdict of `SIGNOFF PASS` from
+extraction), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+Every package that the specification names is served here, so none stands in for another. Only a verdict of `SIGNOFF PASS` from
 `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
@@ -100,8 +118,12 @@ runs the design-review cases into `doc/review_runs.md`; `make ends` runs every c
 0.75 and 0.85 V and 0 and 70 C at each corner into `doc/ends.md`; `make views` runs every row on
 the schematics beside the last sign-off run's extracted figures into `doc/views.md`; and
 `make plots` draws the datasheet curves from the last sign-off run and the layout plots.
-`make layout` draws the three blocks and `make rules` measures the kit's latch-up tie distance
-and wide-line spaces on them (both also run by `make test`).
+`make model-records` runs the fitted model's 0 to 70 C transfer at 0.1 C steps and 1,000
+calibrations at each corner into `doc/model_records.md`, and `make logic-supply` simulates the
+routed logic in the kit's standard-cell SPICE.
+`make layout` draws the three blocks, `make model` compiles the Verilog-A model, `make flow`
+takes the logic through the OpenROAD flow, and `make rules` measures the kit's latch-up tie
+distance and wide-line spaces on the drawn blocks (all also run by `make test`).
 
 ## Files
 
@@ -110,8 +132,10 @@ and wide-line spaces on them (both also run by `make test`).
 | `cells/` | one hand-written SPICE subcircuit a block; `channel` and `postherm` only wire blocks; `trim_dac.spice` is typed out by `make_trim_dac.py` |
 | `layout/` | the klayout.db script that draws ota, cmfb and trim_dac into `build/gds/` (`make layout`), and the layout plots |
 | `rtl/postherm_cal.sv` | calibration sequencer and thermometer decoder |
-| `benches/` | the sign-off benches, plain ngspice decks; `benches/blocks/` holds the block benches |
-| `postherm/` | the benches' measurements, the kit-rules measurement of the drawn blocks, and the runners for block benches, crossings, review runs, the ends grid, the schematic view and plots |
+| `model/postherm.va` | the channel's Verilog-A model, compiled with OpenVAF |
+| `flow/` | the OpenROAD flow's configuration, constraints and hooks for the logic |
+| `benches/` | the sign-off benches, plain ngspice decks; `benches/blocks/` holds the block benches and `benches/model/` the model fit's decks |
+| `postherm/` | the benches' measurements, the model fit, the logic bench, the flow script, the kit-rules measurement of the drawn blocks, and the runners for block benches, crossings, review runs, the ends grid, the schematic view, model records and plots |
 | `signoff/` | the channel's sign-off configuration, one configuration of kind analog for each drawn block (their kit and corners in `signoff/common/analog.toml`), the locked limits and the pending list |
 | `tests/` | unit tests, the logic's Icarus tests, planted faults and test inputs |
 | `doc/` | datasheet, design review, design notes and recorded runs |

@@ -9,11 +9,23 @@ typical. At power-up the channel trims its amplifier offset with a 5-bit current
 comparator, and DONE tells the host when the output is valid.
 
 Unless a row names another run, every figure below comes from the sign-off run
-(`signoff run signoff/postherm.toml`) of 2026-12-25 on commit dcafa1d, in which ota, cmfb and
+(`signoff run signoff/postherm.toml`) of 2026-12-25 on commit c0c66fa, in which ota, cmfb and
 trim_dac are simulated from their extracted layouts (Magic, capacitance only) and the other blocks
 from their schematic netlists with the kit's junction areas and estimated wire loads. The README's
 results table gives every row with every block as a schematic beside the extracted figure, from
-`make views` on commit d8054bb (`doc/views.md`). No figure comes from a model.
+`make views` on commit d8054bb (`doc/views.md`). The sections Model and Calibration logic name
+their own runs; figures there that come from the Verilog-A model say so.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 0.75 to 0.85 V |
+| VREF | input | host reference, 0.1875 V in every bench (the typical VSENSE at 37 C), behind the host's own source impedance |
+| CLK | input | 32.768 kHz clock |
+| RST_N | input | active low, held low by the host whenever VDD is below 0.75 V; a low level in any phase restarts calibration |
+| OUTP, OUTN | output | differential output into the host ADC's 2 pF sampling capacitor on each pin |
+| DONE | output | high ten clock cycles after calibration ends, once the output has settled; drives the host's 3 pF |
 
 ## Operation
 
@@ -78,8 +90,8 @@ mismatch samples.
 | predicted VSENSE error 1 ms after the ramp starts, 10 samples (uV) | printed | 7.2 | 23.7 | 0.9 | sense_core |
 
 The power figure is the transistors' supply current after calibration (0.749 uW at tt) plus an
-estimate of 30 nA for the logic, because the co-simulated logic draws no supply current; the
-logic's own current is measured with the flow's netlist in later work. The limit holds at tt, the
+estimate of 30 nA for the logic, because the co-simulated logic draws no supply current (the
+section Calibration logic says why the routed netlist's own figure is not in it yet). The limit holds at tt, the
 one corner at which the specification sets it; at ff_hot (0.85 V, 70 C) the channel takes
 1.42 uW. Noise is a `.noise` estimate in the sensing configuration, referred to temperature by the
 slope, because ngspice's devices are silent in a transient. The offset is |V(OUTP) - V(OUTN)| / 5,
@@ -128,6 +140,166 @@ supply ends within 62 mV (ss, 0.85 V) and 64 mV (ff, 0.75 V), from the sweep ben
 (`doc/ends.md`). The plan budgeted 100 mV. The slope and linearity rows are met there; a host that trims VREF per part
 (for example to VSENSE at 37 C) keeps the outputs centred.
 
+## Model
+
+`model/postherm.va` is a continuous-time Verilog-A model of `postherm_analog` (the sensing core
+and the amplifier channel) with the same ports, so that a testbench can put it where the
+transistors are. It is compiled with OpenVAF (`make model`) and contains no `cross`, `timer`,
+`transition`, `idtmod` or `absdelay`. Its equations are those of the channel:
+
+- The sensing voltage is a cubic in temperature about 37 C plus a term in VDD, behind the diode's
+  own resistance rsense(T), which R1 loads.
+- R1 and R2 (with the run-mode switches in series) close a one-pole amplifier of gain gain0 and
+  unity-gain frequency gbw. During CAL the input resistor moves to VREF, the feedback opens and
+  the inputs are shorted.
+- The amplifier's input-referred offset is offset + trim_step (code - 15.5) + half_step HALF,
+  where code is the count of high thermometer lines, with temperature drifts of the offset and the
+  step. Square and cube compression terms give the bow of the output over 0 to 70 C.
+- The output common mode is VREF + ocm_offset, and the swing stops 0.1 V from either rail.
+- The comparator is a latch reset while STROBE is low that regenerates from STROBE's rise with
+  the time constant cmp_tau about the threshold cmp_threshold, and an output latch (cmp_latch_tau)
+  that holds the decision until EQ.
+- The supply current is idd0 with a temperature coefficient.
+
+The `model` bench (`postherm/model_fit.py`) fits every parameter at each corner from block runs
+of the transistors in the same run: the sensing core over 0 to 70 C and over VDD +/- 25 mV, the
+feedback network and switches alone, the amplifier in calibration mode (AC and run-mode residuals
+at several codes), the comparator by bisection and two decision times, and the supply current.
+In the same run it sweeps the whole channel as transistors at code 16 from 30 to 45 C and the
+fitted model in its place, and prints the two slopes. The model's slope follows from the fitted
+sensing slope, rsense and the gain, not from a fit of the output. The bench also prints the gain
+from VSENSE to the outputs that the fitted R1, R2 and gain0 give, which must be four within 5 %
+(row closed_loop_gain).
+
+Fitted parameters at each corner, from the `model` bench in the sign-off run of 2026-12-25 on
+commit c0c66fa (ota, cmfb and trim_dac extracted, the other blocks as schematics), except the two
+comparator time constants, which come from `signoff sim signoff/postherm.toml model --corner
+tt,ss_cold,ff_hot` after the decision times moved to 1 and 10 mV of overdrive (same blocks; every
+other parameter was unchanged in that run). tsense0 is 37 C, vsupply0 the corner's supply, the
+swing limit 0.1 V and the latch's input scale cmp_width 0.1 V; these four are set, not fitted.
+
+| parameter | meaning | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| vsense0 | sensing voltage at 37 C | mV | 187.48 | 220.19 | 158.80 |
+| sense_slope | sensing slope at 37 C | mV/C | -0.7306 | -0.7307 | -0.7058 |
+| sense_curvature | square term | uV/C^2 | -0.087 | -0.212 | -0.014 |
+| sense_cubic | cube term | nV/C^3 | 0.423 | 0.835 | 0.908 |
+| sense_supply | supply sensitivity | mV/V | 65.4 | 95.0 | 52.9 |
+| rsense0 | rsense at 37 C | kOhm | 230.2 | 388.4 | 138.6 |
+| rsense_tc | rsense temperature coefficient | %/C | -0.415 | -0.602 | -0.304 |
+| r1 | R1 with its switch | MOhm | 10.016 | 12.541 | 7.511 |
+| r2 | R2 with its switch | MOhm | 40.053 | 50.069 | 30.040 |
+| resistor_tc | resistor temperature coefficient | %/C | -0.2317 | -0.2317 | -0.2317 |
+| rswitch | calibration input short | kOhm | 13.1 | 71.3 | 5.7 |
+| gain0 | open-loop gain |  | 1294 | 1494 | 923 |
+| gbw | unity-gain frequency | kHz | 253.6 | 175.4 | 390.7 |
+| offset | offset at code 15.5 (no mismatch) | mV | -0.1559 | -0.1576 | -0.1579 |
+| trim_step | trim step | mV | 0.6168 | 0.6259 | 0.6128 |
+| half_step | HALF step | mV | 0.3117 | 0.3155 | 0.3149 |
+| trim_tc | trim step temperature coefficient | %/C | 0.220 | 0.218 | 0.234 |
+| offset_tc | offset drift | uV/C | -0.337 | -0.340 | -0.354 |
+| compression2 | square compression | mV/V^2 | 0.043 | 0.790 | -4.511 |
+| compression3 | cube compression | mV/V^3 | 0.407 | 3.796 | 46.742 |
+| ocm_offset | output common mode from VREF | mV | -1.51 | 7.03 | -10.54 |
+| cmp_threshold | comparator threshold | mV | -0.1452 | -0.0946 | -0.1653 |
+| cmp_tau | latch regeneration time constant | ns | 0.447 | 1.450 | 0.235 |
+| cmp_latch_tau | output latch time constant | ns | 14.81 | 22.59 | 9.01 |
+| idd0 | supply current at 37 C | uA | 0.9361 | 0.7114 | 1.3745 |
+| idd_tc | supply current temperature coefficient | %/C | 0.556 | 0.565 | 0.563 |
+
+The model against the transistors in the same runs:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| transistors' slope, 30 to 45 C (mV/C) | 2.8774 | 2.8489 | 2.7804 |
+| model's slope, 30 to 45 C (mV/C) | 2.8754 | 2.8516 | 2.7696 |
+| slope error (%), at most 5 | 0.071 | 0.096 | 0.387 |
+| gain from VSENSE to the outputs, 3.8 to 4.2 | 3.9834 | 3.9792 | 3.9778 |
+| trim span from the fit (mV) | 9.405 | 8.773 | 10.063 |
+| trim span of the transistors in the same run (mV) | 9.387 | 8.754 | 10.027 |
+| model's deviation from the two-point line, 30 to 45 C (C) | 0.0080 | 0.0204 | 0.0079 |
+| transistors' deviation, 30 to 45 C (C) | 0.0083 | 0.0263 | 0.0066 |
+| model's deviation, 0 to 70 C (C) | 0.221 | 0.550 | 0.235 |
+| transistors' deviation, 0 to 70 C (C) | 0.206 | 0.758 | 0.419 |
+
+The 0 to 70 C transfer at 0.1 C steps and 1,000 calibrations at each corner run outside CI on
+the fitted model (`make model-records`, `doc/model_records.md`).
+
+| figure (model, commit c0c66fa) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slope, 30 to 45 C, 0.1 C steps (mV/C) | 2.8754 | 2.8516 | 2.7696 |
+| deviation from the two-point line, 30 to 45 C (C) | 0.0080 | 0.0204 | 0.0079 |
+| deviation from that line, 0 to 70 C (C) | 0.221 | 0.550 | 0.236 |
+| calibrated offset, worst of the 932 runs inside the span (uV) | 309.7 | 288.2 | 337.1 |
+| calibrated offset, standard deviation (uV) | 177.5 | 165.6 | 190.0 |
+| runs over half an LSB / largest excess (uV) | 3 / 1.3 | 1 / 0.5 | 7 / 7.0 |
+| runs over 0.5 mV | 0 | 0 | 0 |
+| runs beyond the span that end at the wrong code | 0 of 68 | 0 of 68 | 0 of 68 |
+
+The runs over half an LSB lie within a few thousandths of an LSB of a code boundary: the fitted
+HALF step is 0.505 to 0.514 LSB, so it moves the residual window up by that much more than half
+an LSB. No run comes near the 0.5 mV limit. The calibration record ran with the comparator time
+constants of the earlier fit (decision times at 0.1 and 1 mV); they set only how fast CMP
+resolves within its 15 us strobe.
+
+## Calibration logic
+
+`rtl/postherm_cal.sv` is the sequencer of the operating sequence above, with a binary SAR
+register and a thermometer decoder. It is checked in three ways.
+
+- The `logic` bench (`postherm/logic_bench.py`) co-simulates it in Icarus through ngspice's
+  d_cosim around the model with the model's typical parameters, with the clock and RST_N through
+  10 kOhm and 20 ns edges, 2 pF on each output and 3 pF on DONE. Its cases are offsets 0.1 LSB
+  either side of each of the 31 code boundaries, one in the middle of each code, four beyond the
+  span, a reset in the middle of each of the five bits, a 25 % duty cycle and clock edges moved by
+  up to +/-1 us (three seeds). It checks the final code against the model's offset equation
+  (residual within half an LSB, the end code beyond the span), that DONE rises once with the
+  output within 0.1 C of its final value, that no logic line and no captured CMP sits between 20
+  and 80 % of VDD at a capture edge, and that the disturbed runs end on their nominal code.
+  In the sign-off run on commit c0c66fa it made 108 runs and 1650 checks with 0 failures.
+  The planted fault `tests/faults/capture_on_strobe_edge.patch`, which takes each decision on
+  the edge that raises STROBE, ends every run on code 31 and is caught.
+- The Icarus reset test (`tests/rtl/reset_test.sv`) fails on any unknown output after reset.
+- The stock OpenROAD flow on the kit's ihp-sg13g2 platform (`postherm/flow.py`, inputs in
+  `flow/`) synthesises the SystemVerilog with Yosys `read_slang`, places, builds the clock tree
+  and routes. OpenSTA then reads the routed design with its extracted parasitics at the kit's
+  slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate.
+
+| figure | value |
+|---|---|
+| cells (fill and tap cells not counted) / flip-flops | 217 / 17 |
+| standard-cell area / core area (um2) | 2827 / 6024 |
+| worst setup slack, slow / fast corner (ns) | 197.5 / 199.0 |
+| worst hold slack, slow / fast corner (ns) | 1.121 / 0.121 |
+| clock tree insertion delay (ns) | 0.469 |
+| hold uncertainty in the SDC (ns) | 0.6 |
+| routing, DRC and antenna violations | 0 |
+
+These come from the `flow` bench in the sign-off run on commit c0c66fa; the flow takes about a
+minute on two threads.
+
+The kit's Liberty stops at 1.08 V and the logic runs at 0.75 to 0.85 V, where its delays are
+several times longer. Setup holds with a wide margin, because the SDC gives every output 200 ns
+after the edge that moves it and the paths take about 2.5 ns at the slow Liberty. Hold is carried by a hold
+uncertainty of 0.6 ns in the SDC, which must be at least the clock tree's insertion delay (the
+flow script fails otherwise) and is met with it. The outputs carry no hold check, because the
+drivers and switches behind them sample nothing on a clock edge. The violation count adds the
+detailed router's DRC report, the antenna check after routing and the platform's KLayout DRC
+deck; that deck's 15 global density and coverage markers (chip-level metal, active and poly
+density) are printed apart and not counted, because a 78 um block cannot meet a chip's fill
+density on its own. LVS is not run on the logic, because the flow's `make lvs` fails as
+installed.
+
+The logic's supply current is not yet in the power figure, which still adds an estimate of 30 nA.
+`make logic-supply` simulates the routed netlist in the kit's standard-cell SPICE
+(`benches/logic_supply.sp`, netlist written by `postherm/gate_netlist.py`) in the reset and run
+states, but one corner's transient takes over a quarter of an hour and stopped with "timestep
+too small" in some of the runs made so far. One run at tt (0.8 V, 37 C), the deck with `trtol=1`
+added, reached DONE at 0.93 ms and drew 36.5 nA in reset and 37.4 nA after DONE with the clock
+running; with that figure in place of the estimate the power at tt would be 0.779 uW rather than
+0.773 uW. Holding the code in latches and gating the sequencer's supply after DONE would remove
+most of the logic's leakage, which grows steeply at ff and 70 C; it is not built.
+
 ## Curves
 
 V(OUTP) - V(OUTN) against temperature, sweep bench, code 10000 in run mode; the band marks 30 to
@@ -150,6 +322,11 @@ Offset after calibration, 10 mismatch samples at each corner, calibration bench;
 are the limit.
 
 ![offsets](plots/offsets.png)
+
+The fitted model's V(OUTP) - V(OUTN) less the transistors', model bench at each corner, code
+10000 in run mode; the band marks 30 to 45 C.
+
+![model against transistors](plots/model_agreement.png)
 
 ## Blocks
 
@@ -204,12 +381,26 @@ ota and 0.35 um in trim_dac.
 
 ![trim_dac](plots/layout_trim_dac.png)
 
+## Crossings
+
+Outside CI, `make crossings` runs each block's shortest bench at sf, fs, ss_cold, ff at 0.75 V
+and 70 C, ss_cold with fast passives and ff_hot with slow passives, and the channel's sweep and
+power-up at sf and fs (`doc/crossings.md`, commit dcafa1d, blocks as schematics, channel with
+ota, cmfb and trim_dac extracted). No run failed. The sensing core's predicted VSENSE error 1 ms
+after the ramp is at most 26.7 uV (0.039 C, ss_cold with fast passives). The least VDS - VDSsat of
+a current source is 2.4 mV (the NBIAS diode at ff_hot with slow passives); every other source
+keeps at least 11 mV. At sf and fs the channel's slope is 2.894 and 2.846 mV/C, its deviation from
+the two-point line 0.009 and 0.007 C, power-up 0.764 ms at both, and the output is 0.0022 and
+0.0045 C off when DONE rises. `make ends` runs every channel bench at 0.75 and 0.85 V and 0 and
+70 C at each corner (`doc/ends.md`): all 108 runs solve.
+
 ## Limitations
 
 - The sensing core, bias, feedback, calibration switches, comparator and drivers are not drawn;
   their figures are the schematic's.
-- The Verilog-A model, the logic's bench around it and the OpenROAD flow are not built, and the
-  logic's supply current is an estimate.
+- The logic's supply current in the power figure is an estimate of 30 nA (Calibration logic).
+- The model has no divider settling, so the logic bench's check of DONE against the settled output
+  only exercises the amplifier's pole. The power-up bench checks it on the transistors.
 - At ff_hot, 0.1 mV from the 01000 transition on the code-7 side with a single-ended test
   current, calibration keeps code 8 (residual 0.42 mV, within the 0.5 mV limit); see the design
   review's R3.

@@ -6,7 +6,7 @@ The channel's Verilog-A model (`model/postherm.va`) is fitted at each corner fro
 
 ## Model transfer from 0 to 70 C
 
-At each corner the `model` bench fits the Verilog-A model's parameters from block runs of the transistors. The fitted model is then swept alone, with ideal control levels at code 16 in run mode and the host's reference and loads, in 0.1 C steps. The runs are from commit 820966b with uncommitted changes. Every figure here comes from the model, except the slope error, which compares the model with the whole channel as transistors in the bench run of the same corner.
+At each corner the `model` bench fits the Verilog-A model's parameters from block runs of the transistors. The fitted model is then swept alone, with ideal control levels at code 16 in run mode and the host's reference and loads, in 0.1 C steps. The runs are from commit c0c66fa. Every figure here comes from the model, except the slope error, which compares the model with the whole channel as transistors in the bench run of the same corner.
 
 | corner | slope, 30 to 45 C (mV/C) | deviation, 30 to 45 C (C) | deviation, 0 to 70 C (C) | OUTP - OUTN at 0 C (mV) | OUTP - OUTN at 70 C (mV) | slope error against the transistors (%) |
 |---|---|---|---|---|---|---|
@@ -18,11 +18,11 @@ The deviation is the largest distance from the two-point line through 30 and 45 
 
 ### Runs
 
-- tt: `signoff sim signoff/postherm.toml model --corner tt --samples 0 -j 1 --out build/work_model/records/tt`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
-- ss_cold: `signoff sim signoff/postherm.toml model --corner ss_cold --samples 0 -j 1 --out build/work_model/records/ss_cold`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
-- ff_hot: `signoff sim signoff/postherm.toml model --corner ff_hot --samples 0 -j 1 --out build/work_model/records/ff_hot`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
+- tt: `signoff sim signoff/postherm.toml model --corner tt --samples 0 -j 1 --out build/model_records/tt`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
+- ss_cold: `signoff sim signoff/postherm.toml model --corner ss_cold --samples 0 -j 1 --out build/model_records/ss_cold`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
+- ff_hot: `signoff sim signoff/postherm.toml model --corner ff_hot --samples 0 -j 1 --out build/model_records/ff_hot`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
 
-The 0.1 C transfers are in `doc/data/model_transfer_CORNER.csv` (33621 bytes in all).
+The 0.1 C transfers are in `doc/data/model_transfer_CORNER.csv` (33546 bytes in all).
 
 ## Calibration record
 
@@ -30,25 +30,27 @@ The calibration logic (rtl/postherm_cal.sv, co-simulated in Icarus through d_cos
 
 ### Runs
 
-Made by `make model-records` (`python3 -m postherm.calibration_record doc/model_records_calibration.md`) on commit 820966b, 2026-12-25, in 477 s. At each corner 1000 offsets are drawn uniformly from -17.5 to +16.5 LSB (seed 1), which is the calibrated span from -16.5 to +15.5 LSB and 1 LSB past each end. An LSB is the corner's trim_step. Run `make model-records` to make the record again. It runs outside CI, two simulations at once.
+Made by `make model-records` (`python3 -m postherm.calibration_record doc/model_records_calibration.md`) on commit c0c66fa with uncommitted changes, 2026-12-25, in 560 s. At each corner 1000 offsets are drawn uniformly from -17.5 to +16.5 LSB (seed 1), which is the calibrated span from -16.5 to +15.5 LSB and 1 LSB past each end. An LSB is the model's trim step at the corner's temperature. Run `make model-records` to make the record again. It runs outside CI, two simulations at once.
 
 The model parameters at each corner are those that the model bench fits from the block runs at that corner (`signoff sim signoff/postherm.toml model --corner CORNER --samples 0 --out build/model_records/calibration/model_CORNER`), except the amplifier offset, which each run draws. The fitted offset is listed for reference.
 
-| corner | vdd (V) | temp (C) | model parameters | LSB (mV) | HALF step (mV) |
-|---|---|---|---|---|---|
-| tt | 0.8 | 37 | model bench fit, offset -0.156 mV | 0.6177 | 0.3121 |
-| ss_cold | 0.75 | 0 | model bench fit, offset -0.158 mV | 0.6259 | 0.3155 |
-| ff_hot | 0.85 | 70 | model bench fit, offset -0.158 mV | 0.6128 | 0.3149 |
+A HALF step above half an LSB moves the residual window up by the difference, so offsets just below a code boundary then end slightly over half an LSB.
+
+| corner | vdd (V) | temp (C) | model parameters | LSB (mV) | HALF step (mV) | HALF step / LSB |
+|---|---|---|---|---|---|---|
+| tt | 0.8 | 37 | model bench fit, offset -0.156 mV | 0.6168 | 0.3117 | 0.5053 |
+| ss_cold | 0.75 | 0 | model bench fit, offset -0.158 mV | 0.5754 | 0.29 | 0.5040 |
+| ff_hot | 0.85 | 70 | model bench fit, offset -0.158 mV | 0.6602 | 0.3392 | 0.5138 |
 
 ### Calibrated offset
 
 Offsets inside the span must end within half an LSB and within 0.5 mV.
 
-| corner | runs in the span | worst (uV) | mean (uV) | standard deviation (uV) | over half an LSB | over 0.5 mV |
-|---|---|---|---|---|---|---|
-| tt | 932 | +310.2 | +2.6 | 177.8 | 3 | 0 |
-| ss_cold | 932 | +1061.1 | -10.3 | 486.0 | 529 | 330 |
-| ff_hot | 932 | -967.0 | +24.2 | 446.1 | 516 | 292 |
+| corner | runs in the span | worst (uV) | mean (uV) | standard deviation (uV) | over half an LSB | largest excess (uV) | over 0.5 mV |
+|---|---|---|---|---|---|---|---|
+| tt | 932 | +309.7 | +2.6 | 177.5 | 3 | +1.3 | 0 |
+| ss_cold | 932 | +288.2 | +1.6 | 165.6 | 1 | +0.5 | 0 |
+| ff_hot | 932 | +337.1 | +7.7 | 190.0 | 7 | +7.0 | 0 |
 
 ### Codes
 
@@ -57,8 +59,8 @@ An offset beyond the span must leave the code at the end that faces it (0 above 
 | corner | lowest code | highest code | runs at code 0 | runs at code 31 | runs beyond the span | of them at the wrong end |
 |---|---|---|---|---|---|---|
 | tt | 0 | 31 | 64 | 60 | 68 | 0 |
-| ss_cold | 0 | 31 | 99 | 91 | 68 | 0 |
-| ff_hot | 0 | 31 | 28 | 25 | 68 | 15 |
+| ss_cold | 0 | 31 | 64 | 60 | 68 | 0 |
+| ff_hot | 0 | 31 | 64 | 60 | 68 | 0 |
 
 ### Failures
 
@@ -66,6 +68,6 @@ A failed simulation is listed here and counted in no figure above. A failed chec
 
 | corner | failed simulations | failed checks |
 |---|---|---|
-| tt | 0 | cmp at capture 2, residual 3 |
-| ss_cold | 0 | cmp at capture 3, residual 529 |
-| ff_hot | 0 | cmp at capture 1, residual 531 |
+| tt | 0 | residual 3 |
+| ss_cold | 0 | residual 1 |
+| ff_hot | 0 | residual 7 |

@@ -5,7 +5,7 @@ The calibration logic (rtl/postherm_cal.sv, co-simulated in Icarus through d_cos
 
 ## Runs
 
-Made by `make model-records` (`python3 -m postherm.calibration_record doc/model_records_calibration.md`) on commit 820966b with uncommitted changes, 2026-12-25, in 487 s. At each corner 1000 offsets are drawn uniformly from -17.5 to +16.5 LSB (seed 1), which is the calibrated span from -16.5 to +15.5 LSB and 1 LSB past each end. An LSB is the model's trim step at the corner's temperature. Run `make model-records` to make the record again. It runs outside CI, two simulations at once.
+Made by `make model-records` (`python3 -m postherm.calibration_record doc/model_records_calibration.md`) on commit c0c66fa with uncommitted changes, 2026-12-25, in 560 s. At each corner 1000 offsets are drawn uniformly from -17.5 to +16.5 LSB (seed 1), which is the calibrated span from -16.5 to +15.5 LSB and 1 LSB past each end. An LSB is the model's trim step at the corner's temperature. Run `make model-records` to make the record again. It runs outside CI, two simulations at once.
 
 The model parameters at each corner are those that the model bench fits from the block runs at that corner (`signoff sim signoff/postherm.toml model --corner CORNER --samples 0 --out build/model_records/calibration/model_CORNER`), except the amplifier offset, which each run draws. The fitted offset is listed for reference.
 
@@ -43,12 +43,6 @@ A failed simulation is listed here and counted in no figure above. A failed chec
 
 | corner | failed simulations | failed checks |
 |---|---|---|
-| tt | 0 | cmp at capture 2, residual 3 |
-| ss_cold | 0 | cmp at capture 3, residual 1 |
-| ff_hot | 0 | cmp at capture 2, residual 7 |
-
-Every run with CMP mid-rail at a capture edge had its offset close to a code boundary, at most this far from one:
-
-- tt: 0.0013 LSB
-- ss_cold: 0.0032 LSB
-- ff_hot: 0.0013 LSB
+| tt | 0 | residual 3 |
+| ss_cold | 0 | residual 1 |
+| ff_hot | 0 | residual 7 |

@@ -2,7 +2,7 @@
 
 ## Model transfer from 0 to 70 C
 
-At each corner the `model` bench fits the Verilog-A model's parameters from block runs of the transistors. The fitted model is then swept alone, with ideal control levels at code 16 in run mode and the host's reference and loads, in 0.1 C steps. The runs are from commit 820966b with uncommitted changes. Every figure here comes from the model, except the slope error, which compares the model with the whole channel as transistors in the bench run of the same corner.
+At each corner the `model` bench fits the Verilog-A model's parameters from block runs of the transistors. The fitted model is then swept alone, with ideal control levels at code 16 in run mode and the host's reference and loads, in 0.1 C steps. The runs are from commit c0c66fa. Every figure here comes from the model, except the slope error, which compares the model with the whole channel as transistors in the bench run of the same corner.
 
 | corner | slope, 30 to 45 C (mV/C) | deviation, 30 to 45 C (C) | deviation, 0 to 70 C (C) | OUTP - OUTN at 0 C (mV) | OUTP - OUTN at 70 C (mV) | slope error against the transistors (%) |
 |---|---|---|---|---|---|---|
@@ -14,8 +14,8 @@ The deviation is the largest distance from the two-point line through 30 and 45 
 
 ### Runs
 
-- tt: `signoff sim signoff/postherm.toml model --corner tt --samples 0 -j 1 --out build/work_model/records/tt`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
-- ss_cold: `signoff sim signoff/postherm.toml model --corner ss_cold --samples 0 -j 1 --out build/work_model/records/ss_cold`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
-- ff_hot: `signoff sim signoff/postherm.toml model --corner ff_hot --samples 0 -j 1 --out build/work_model/records/ff_hot`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
+- tt: `signoff sim signoff/postherm.toml model --corner tt --samples 0 -j 1 --out build/model_records/tt`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
+- ss_cold: `signoff sim signoff/postherm.toml model --corner ss_cold --samples 0 -j 1 --out build/model_records/ss_cold`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
+- ff_hot: `signoff sim signoff/postherm.toml model --corner ff_hot --samples 0 -j 1 --out build/model_records/ff_hot`, with ota, cmfb and trim_dac extracted from their layouts and the other blocks as schematics, then the model alone (`benches/model/transfer.sp`).
 
-The 0.1 C transfers are in `doc/data/model_transfer_CORNER.csv` (33621 bytes in all).
+The 0.1 C transfers are in `doc/data/model_transfer_CORNER.csv` (33546 bytes in all).

@@ -18,9 +18,10 @@ that changes sign after the decision no longer turns it over.
 The first build of this latch divided by half the supply, which is zero at Newton's first
 iterate, and every operating point failed with NaN. The latch swing is now floored at 1 mV.
 
-The transistor comparator's decision time hardly depends on its input (13.2 and 12.3 ns at 0.1
-and 1 mV at tt), because the output latch, not the regeneration, sets it. The fit therefore takes
+The transistor comparator's decision time hardly depends on its input (12.3 and 11.3 ns at 1
+and 10 mV at tt), because the output latch, not the regeneration, sets it. The fit therefore takes
 the regeneration time constant from the difference of the two decision times and gives the rest
-to the output latch, with the latch's input scale set to 0.1 V rather than fitted. An overdrive of
-10 uV could not be used, because at ff_hot it was not decided high 10 uV above the bisected
-threshold.
+to the output latch, with the latch's input scale set to 0.1 V rather than fitted. Smaller
+overdrives could not be used: close to the bisected threshold the simulated latch decides
+erratically, and at tt and 0.85 V it decided low 0.1 mV above the threshold that the bisection
+had found, so the decision time at 0.1 mV had no crossing to measure.
