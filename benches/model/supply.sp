@@ -22,6 +22,11 @@ Xload 0 outp outn done host_load
 * The divider node floats on gate leakage alone; start Newton near its balance point.
 .nodeset v(xanalog.xcore.vg)={0.5*vdd}
 
+* Hold CMP low in the transient's operating point. At tt and 0.85 V the comparator's NOR latch
+* otherwise sat balanced at mid-supply, where it drew 0.79 uA, and a noiseless transient kept it
+* there. The channel holds CMP at either level after calibration.
+.ic v(cmp)=0
+
 .control
 set num_threads=1
 set wr_singlescale

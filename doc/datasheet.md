@@ -399,6 +399,9 @@ the two-point line 0.009 and 0.007 C, power-up 0.764 ms at both, and the output 
 - The sensing core, bias, feedback, calibration switches, comparator and drivers are not drawn;
   their figures are the schematic's.
 - The logic's supply current in the power figure is an estimate of 30 nA (Calibration logic).
+- The model bench stops at one supply end, ss_cold at 0.85 V, where its sensing-core sweeps do
+  not solve; it meets its rows at the three corners, at 0 and 70 C at every corner and at the
+  other five supply ends (design note Block runs for the model fit).
 - The model has no divider settling, so the logic bench's check of DONE against the settled output
   only exercises the amplifier's pole. The power-up bench checks it on the transistors.
 - At ff_hot, 0.1 mV from the 01000 transition on the code-7 side with a single-ended test

@@ -12,3 +12,14 @@ Three block runs gave wrong parameters in the first cut of the model bench.
 - A cubic compression fitted over the whole output swing (+/-0.24 V) bent the transfer more than
   it helped. The compression is fitted over the outputs that the channel reaches from 0 to 70 C
   and 20 mV beyond.
+
+At the supply and temperature ends two more runs failed.
+
+- At tt and 0.85 V the supply deck's transient started from an operating point in which the
+  comparator's NOR latch sat balanced at mid-supply (CMP at 0.44 V) and drew 0.79 uA more than the
+  channel, and the noiseless transient kept it there, so the fit refused the 1.75 uA against the
+  0.96 uA of the DC sweep. CMP is now held low in that operating point (`.ic`), as the channel
+  holds it at one level after calibration.
+- At ss_cold and 0.85 V the sensing-core deck's temperature sweeps fall back to transient
+  operating points at some points. Running them on KLU solved that end but broke ss_cold at
+  0.75 V, so the change was not kept and the end is listed as open.
