@@ -86,10 +86,11 @@ corners (1.08 V, 125 C and 1.32 V, -40 C).
 `signoff run signoff/postherm.toml` ends in `SIGNOFF PASS`: every binding row is met at every
 corner, the model follows the transistors' slope within 0.39 %, and the four planted faults
 (no preset switch, a feedback segment left out, the comparator captured on the strobe's own edge,
-and a DAC gate line without its via in trim_dac's own configuration) are caught. Two design-review
-items stay open in `signoff/pending`: the logic's supply current in the power figure is still an
-estimate of 30 nA, and one transition case of R3 keeps the code above the ideal one (within the
-offset limit). The stretch supply-step row is missed (1.76 C against 1 C).
+and a DAC gate line without its via in trim_dac's own configuration) are caught. Three items of
+the project's own stay open in `signoff/pending`: the logic's supply current in the power figure
+is still an estimate of 30 nA, one transition case of R3 keeps the code above the ideal one
+(within the offset limit), and the model bench does not solve at ss_cold and 0.85 V. The stretch
+supply-step row is missed (1.76 C against 1 C).
 
 ## Running it
 
