@@ -43,7 +43,7 @@ rules: layout
 	$(PYTHON) -m postherm.kit_rules $(GDS)
 
 # channel at typical: temperature sweep and power-up with the logic
-channel: rtl
+channel: rtl layout
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
 	signoff sim $(CONFIG) powerup --corner tt
 
@@ -65,11 +65,11 @@ signoff: rtl model layout flow
 	exit $$status
 
 # corners outside CI (results kept in doc/crossings.md)
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) -m postherm.crossings doc/crossings.md
 
 # design-review runs outside CI (results kept in doc/review_runs.md)
-review: rtl
+review: rtl layout
 	$(PYTHON) -m postherm.review doc/review_runs.md
 
 # every row on the schematics beside the last sign-off run's extracted figures (doc/views.md)
@@ -100,7 +100,6 @@ logic-supply: flow
 
 # datasheet curves from the last sign-off run
 plots: layout
-	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m postherm.plots build/signoff/postherm/spec doc/plots
 	$(PYTHON) layout/plot.py doc/plots $(GDS)
 

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from layout.draw import PAD, Router, span
+from layout.draw import PAD, TrackWiring, span
 
 # averaging segments from left to right, the P and N strings in a common centroid
 SEGMENTS = ["RP1", "RN1", "RN2", "RP2", "RP3", "RN3", "RN4", "RP4"]
@@ -48,7 +48,7 @@ def contact_boxes(canvas, cell):
                   key=lambda box: box.left)
 
 
-def strings(canvas, route, y):
+def strings(canvas, wiring, y):
     """Place the eight segments in one orientation and join them below their contacts.
 
     Returns the left, right and top edges of the segments and each output's contact x."""
@@ -72,7 +72,7 @@ def strings(canvas, route, y):
             x = pad.center().x
             canvas.box("Metal1", x - 0.15, track - 0.15, x + 0.15, pad.top)
             canvas.via("Metal1", "Metal2", x, track)
-            route.tracks[(net, track)].append(x)
+            wiring.tracks[(net, track)].append(x)
     outputs = {net: contacts[net][0].center().x for net in ("OUTP", "OUTN")}
     return extents[0].left, extents[-1].right, extents[-1].top, outputs
 
@@ -92,20 +92,20 @@ def substrate_ring(canvas, left, right, top):
 
 
 def draw(canvas):
-    route = Router(canvas)
+    wiring = TrackWiring(canvas)
 
     # place the two diodes side by side in the same orientation
     diode = span(1, 8)
     for net, x in (("CMFB", -0.5 - diode), ("CREF", 0.5)):
-        route.row("nmos", 8, 0.5, x, DIODES, ["VSS", net], [net], tracks={net: DIODES + 0.5 + PAD},
+        wiring.row("nmos", 8, 0.5, x, DIODES, ["VSS", net], [net], tracks={net: DIODES + 0.5 + PAD},
                   rails={"VSS": 0.6}, top=(net,))
 
     # place the pair as B A A B in its own well on CTAIL, with a dummy at each end
     main, dummy, gap = span(4, 2), span(1, 2), 0.25
-    pair = route.row("pmos", 2, 5, -main / 2, PAIR, ["CREF", "CTAIL", "CMFB", "CTAIL", "CREF"],
+    pair = wiring.row("pmos", 2, 5, -main / 2, PAIR, ["CREF", "CTAIL", "CMFB", "CTAIL", "CREF"],
                      ["VREF", "CMS", "CMS", "VREF"], tracks=PAIR_TRACKS, top=("VREF",))
     for x in (-main / 2 - gap - dummy, main / 2 + gap):
-        route.row("pmos", 2, 5, x, PAIR, ["CTAIL", "CTAIL"], ["CTAIL"],
+        wiring.row("pmos", 2, 5, x, PAIR, ["CTAIL", "CTAIL"], ["CTAIL"],
                   tracks={"CTAIL": PAIR_TRACKS["CTAIL"]})
 
     # Bridge the pSD between pair and dummies, whose gaps would be under the pSD space.
@@ -117,29 +117,29 @@ def draw(canvas):
     for x in (-tie - 1.0, tie):
         canvas.tap("ntap1", x, PAIR, 1.0, 5.0)
         canvas.via("Metal1", "Metal2", x + 0.5, PAIR_TRACKS["CTAIL"])
-        route.tracks[("CTAIL", PAIR_TRACKS["CTAIL"])].append(x + 0.5)
+        wiring.tracks[("CTAIL", PAIR_TRACKS["CTAIL"])].append(x + 0.5)
     canvas.box("NWell", -tie - 1.6, PAIR - 0.6, tie + 1.6, pair.y2 + 0.8)
 
     # place the tail in the supply well
     tail_width = span(4, 4)
-    tail = route.row("pmos", 4, 1, -tail_width / 2, TAIL, ["VDD", "CTAIL", "VDD", "CTAIL", "VDD"],
+    tail = wiring.row("pmos", 4, 1, -tail_width / 2, TAIL, ["VDD", "CTAIL", "VDD", "CTAIL", "VDD"],
                      ["PBIAS"] * 4, tracks={"CTAIL": TAIL + 0.5}, rails={"VDD": VDD_RAIL - 0.4})
     canvas.tap("ntap1", -tail_width / 2, VDD_RAIL - 0.5, tail_width, 1.0)
     canvas.box("Metal1", -tail_width / 2 - 0.6, VDD_RAIL - 0.7, tail_width / 2 + 0.6, VDD_RAIL + 0.7)
     canvas.box("NWell", -tail_width / 2 - 0.6, TAIL - 0.8, tail_width / 2 + 0.6, VDD_RAIL + 1.0)
 
     # join the rows
-    route.trunk("CMFB", 0.0, [DIODES + 0.5 + PAD, PAIR_TRACKS["CMFB"]])
-    route.trunk("CREF", 6.5, [DIODES + 0.5 + PAD, PAIR_TRACKS["CREF"]])
-    route.trunk("CTAIL", pair.strips[1][0] + 0.15, [PAIR_TRACKS["CTAIL"], TAIL + 0.5])
+    wiring.trunk("CMFB", 0.0, [DIODES + 0.5 + PAD, PAIR_TRACKS["CMFB"]])
+    wiring.trunk("CREF", 6.5, [DIODES + 0.5 + PAD, PAIR_TRACKS["CREF"]])
+    wiring.trunk("CTAIL", pair.strips[1][0] + 0.15, [PAIR_TRACKS["CTAIL"], TAIL + 0.5])
 
     # Pad the lone CMFB drain via out to the minimum Metal2 area (M2.d).
     canvas.box("Metal2", -0.2, PAIR_TRACKS["CMFB"] - 0.2, 0.2, PAIR_TRACKS["CMFB"] + 0.2)
 
     # place the averaging strings above, tie the substrate around them, and take CMS to the pair
-    left, right, top, contacts = strings(canvas, route, RESISTORS)
+    left, right, top, contacts = strings(canvas, wiring, RESISTORS)
     substrate_ring(canvas, left, right, top)
-    route.trunk("CMS", CMS_X, [PAIR - PAD, STRING_TRACKS["CMS"]])
+    wiring.trunk("CMS", CMS_X, [PAIR - PAD, STRING_TRACKS["CMS"]])
 
     # place the capacitors side by side under the first segments, on one bottom plate
     for x in CAPACITOR_X.values():
@@ -153,8 +153,8 @@ def draw(canvas):
     for net in CAPACITOR_X:
         trunk = contacts[net] + OUTPUT_JOG
         outputs[net] = trunk
-        route.trunk(net, trunk, [STRING_TRACKS[net]])
-        route.tracks[(net, STRING_TRACKS[net])].append(contacts[net])
+        wiring.trunk(net, trunk, [STRING_TRACKS[net]])
+        wiring.tracks[(net, STRING_TRACKS[net])].append(contacts[net])
         canvas.box("Metal3", trunk - 0.15, LANDING - 0.3, trunk + 0.15, STRING_TRACKS[net])
 
         # Pad the stack's Metal4 out to the minimum area (M4.d).
@@ -168,7 +168,7 @@ def draw(canvas):
     canvas.box("Metal4", CMS_X - 0.2, PLATE_STRAP - 0.2, CMS_X + 0.2, PLATE_STRAP + 0.2)
     canvas.box("Metal5", plate[2], PLATE_STRAP - 1.0, CMS_X + 0.25, PLATE_STRAP + 1.0)
 
-    route.finish()
+    wiring.finish()
 
     # label the ports
     canvas.label("VSS", "Metal1", 0.0, 0.6)

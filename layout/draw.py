@@ -160,7 +160,7 @@ TRUNK_WIDTH = 0.3
 BAR_WIDTH = 0.2
 
 
-class Router:
+class TrackWiring:
     """Rows of fingers wired to shared Metal2 tracks, which Metal3 trunks join."""
 
     def __init__(self, canvas):

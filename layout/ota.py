@@ -1,6 +1,6 @@
 """Two-stage amplifier layout"""
 
-from layout.draw import PAD, TRUNK_WIDTH, Router, span
+from layout.draw import PAD, TRUNK_WIDTH, TrackWiring, span
 
 # input pair fingers, and how much further the second pad row lies from the active edge (um)
 FINGER, LENGTH = 5.0, 2.0
@@ -8,7 +8,7 @@ FAR = 0.6
 
 
 def draw(canvas):
-    route = Router(canvas)
+    wiring = TrackWiring(canvas)
 
     # set the heights of rows, tracks and landings from the bottom edge (um)
     # The upper source row's tracks lie above the lower row's, so drains of one column never meet.
@@ -34,7 +34,7 @@ def draw(canvas):
     canvas.box("Metal1", -38.5, 0.0, 38.5, 1.2)
 
     # place the fixed and common-mode loads, the P half left of the N half in the same orientation
-    n1 = route.row("nmos", 8, 0.5, -span(6, 8) / 2, loads_lower,
+    n1 = wiring.row("nmos", 8, 0.5, -span(6, 8) / 2, loads_lower,
                    ["VSS", "VSS", "S1P", "VSS", "S1N", "VSS", "VSS"],
                    ["VSS", "NBIAS", "CMFB", "NBIAS", "CMFB", "VSS"],
                    tracks={"S1P": load_s1_track, "S1N": load_s1_track}, rails={"VSS": 0.6},
@@ -43,14 +43,14 @@ def draw(canvas):
     # place the stacked load units as one island a half, with dummy islands at the ends
     island, dummy, gap = span(3, 8), span(1, 8), 1.0
     for side, x in (("P", -gap / 2 - island), ("N", gap / 2)):
-        route.row("nmos", 8, 0.5, x, loads_upper,
+        wiring.row("nmos", 8, 0.5, x, loads_upper,
                   [f"M3{side}", "VSS", f"M3{side}", f"S1{side}"], ["NBIAS"] * 3,
                   tracks={f"M3{side}": middle_track, f"S1{side}": load_s1_track},
                   rails={"VSS": 6.6}, top=("NBIAS",))
     for x in (-gap / 2 - island - 0.4 - dummy, gap / 2 + island + 0.4):
-        route.row("nmos", 8, 0.5, x, loads_upper, ["VSS", "VSS"], ["VSS"], tracks={},
+        wiring.row("nmos", 8, 0.5, x, loads_upper, ["VSS", "VSS"], ["VSS"], tracks={},
                   rails={"VSS": 6.6}, top=("dummy",))
-    route.trunk("NBIAS", -4.0, [n1.y2 + PAD, loads_upper + 0.5 + PAD])
+    wiring.trunk("NBIAS", -4.0, [n1.y2 + PAD, loads_upper + 0.5 + PAD])
 
     # lay the middle substrate rail and join it to the bottom one at both ends
     canvas.tap("ptap1", -36.0, 6.1, 72.0, 1.0)
@@ -61,21 +61,21 @@ def draw(canvas):
     # place the input pair as a common-centroid quad, B A over A B, with dummies at the row ends
     # Each device has its far pads under one row, and its two Metal2 drain tracks are equal.
     left = -span(6, LENGTH) / 2
-    lower = route.row("pmos", LENGTH, FINGER, left, quad_lower,
+    lower = wiring.row("pmos", LENGTH, FINGER, left, quad_lower,
                       ["TAIL", "TAIL", "S1P", "TAIL", "S1N", "TAIL", "TAIL"],
                       ["TAIL", "INP", "INP", "INN", "INN", "TAIL"],
                       quad_tracks["lower"], far=("INN", FAR))
-    lower_pads = route.pads
-    upper = route.row("pmos", LENGTH, FINGER, left, quad_upper,
+    lower_pads = wiring.pads
+    upper = wiring.row("pmos", LENGTH, FINGER, left, quad_upper,
                       ["TAIL", "TAIL", "S1N", "TAIL", "S1P", "TAIL", "TAIL"],
                       ["TAIL", "INN", "INN", "INP", "INP", "TAIL"],
                       quad_tracks["upper"], far=("INP", FAR))
-    upper_pads = route.pads
+    upper_pads = wiring.pads
 
     # cross the inputs on Metal3 over the two middle fingers
     inputs = {"INP": sum(lower.gates[2]) / 2, "INN": sum(lower.gates[3]) / 2}
     for net, x in inputs.items():
-        route.trunk(net, x, [lower_pads[net], upper_pads[net]])
+        wiring.trunk(net, x, [lower_pads[net], upper_pads[net]])
 
     # tie the well to TAIL at both sides of the quad
     quad_width = span(6, LENGTH)
@@ -85,7 +85,7 @@ def draw(canvas):
         for row in ("lower", "upper"):
             for height in quad_tracks[row]["TAIL"]:
                 canvas.via("Metal1", "Metal2", x + 0.5, height)
-                route.tracks[("TAIL", height)].append(x + 0.5)
+                wiring.tracks[("TAIL", height)].append(x + 0.5)
     canvas.box("NWell", -tie - 1.6, lower.y1 - 1.2, tie + 1.6, upper.y2 + 0.8)
 
     # place the second stage beside the pair, both in the same orientation
@@ -97,7 +97,7 @@ def draw(canvas):
     outputs = {}
     for side, sign in (("P", -1), ("N", 1)):
         x = -s1_trunk - 1.5 - stage if sign < 0 else s1_trunk + 1.5
-        device = route.row("nmos", 4, 1, x, second_stage,
+        device = wiring.row("nmos", 4, 1, x, second_stage,
                            ["VSS", "VSS", f"OUT{side}", "VSS", "VSS"],
                            ["VSS", f"S1{side}", f"S1{side}", "VSS"], tracks={},
                            rails={"VSS": 7.0, f"OUT{side}": output_via}, top=(f"S1{side}",))
@@ -123,20 +123,20 @@ def draw(canvas):
             rails = {"VDD": sources_upper + 2.2}
         else:
             rails = {"VDD": sources_upper + 0.1, "TAIL": sources_upper + 0.1}
-        route.row("pmos", 4, 1, -units / 2, y, strips, ["VDD"] + ["PBIAS"] * 16 + ["VDD"],
+        wiring.row("pmos", 4, 1, -units / 2, y, strips, ["VDD"] + ["PBIAS"] * 16 + ["VDD"],
                   tracks=tracks, rails=rails, top=top)
     canvas.tap("ntap1", -units / 2, sources_upper + 2.0, units, 1.0)
     canvas.box("Metal1", -units / 2 - 0.3, sources_upper + 1.8,
                units / 2 + 0.3, sources_upper + 3.2)
     canvas.box("NWell", -units / 2 - 0.6, sources_lower - 1.0, units / 2 + 0.6, sources_upper + 3.6)
-    route.trunk("TAIL", 0.0, [quad_tracks["upper"]["TAIL"][-1], channel["TAIL"]])
-    route.trunk("PBIAS", 1.0, [sources_lower - PAD, sources_upper + 1.0 + PAD])
+    wiring.trunk("TAIL", 0.0, [quad_tracks["upper"]["TAIL"][-1], channel["TAIL"]])
+    wiring.trunk("PBIAS", 1.0, [sources_lower - PAD, sources_upper + 1.0 + PAD])
 
     # place the Miller capacitors, top plate to S1 on TopMetal1 and bottom plate to the output
     for side, sign in (("P", -1), ("N", 1)):
         canvas.mim(25.8, 25.8, -27.4 if sign < 0 else 1.6, capacitors)
         x = sign * s1_trunk
-        route.trunk(f"S1{side}", x, [load_s1_track, stage_gates,
+        wiring.trunk(f"S1{side}", x, [load_s1_track, stage_gates,
                                      *quad_tracks["lower"][f"S1{side}"],
                                      *quad_tracks["upper"][f"S1{side}"]])
         canvas.box("Metal3", x - TRUNK_WIDTH / 2, 9.0, x + TRUNK_WIDTH / 2, landing)
@@ -146,14 +146,14 @@ def draw(canvas):
         canvas.box("Metal4", x - 0.2, landing - 0.2, x + 0.2, landing + 0.2)
         canvas.box("TopMetal1", x - 0.82, landing, x + 0.82, capacitors + 0.9)
         out = outputs[side]
-        route.trunk(f"OUT{side}", out, [channel[f"OUT{side}_lower"], channel[f"OUT{side}_upper"]])
+        wiring.trunk(f"OUT{side}", out, [channel[f"OUT{side}_lower"], channel[f"OUT{side}_upper"]])
         canvas.box("Metal3", out - TRUNK_WIDTH / 2, output_via - 0.1,
                    out + TRUNK_WIDTH / 2, landing + 0.4)
         canvas.via("Metal3", "Metal5", out, landing + 0.4)
         canvas.box("Metal4", out - 0.2, landing + 0.2, out + 0.2, landing + 0.6)
         canvas.box("Metal5", out - 0.5, landing + 0.1, out + 0.5, capacitors - 0.5)
 
-    route.finish()
+    wiring.finish()
 
     # label the ports
     canvas.label("VSS", "Metal1", 0.0, 0.6)

@@ -1,15 +1,14 @@
 """Every channel bench at the supply and temperature ends of each sign-off corner.
 
-Runs each bench through `signoff sim` (ota, cmfb and trim_dac extracted, as the sign-off
-configuration has them) at tt, ss_cold and ff_hot, each at 0.75 and 0.85 V and at 0 and 70 C,
-with no mismatch, and records whether each run solved: figures printed, and no operating point
-that fell back to ngspice's transient one.
+One `signoff sim` call runs the grid (ota, cmfb and trim_dac extracted, as the sign-off
+configuration has them, no mismatch) and leaves its own table of rows. This runner adds what
+that table lacks: for each run, whether it printed its figures and how many of its operating
+points fell back to ngspice's transient one.
 """
 
 import datetime
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from postherm.blocks import ROOT, commit
@@ -20,20 +19,27 @@ CONFIG = "signoff/postherm.toml"
 BENCHES = ["sweep", "stability", "noise", "supply", "startup", "transitions", "calibration",
            "powerup", "brownout"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-SUPPLIES = [0.75, 0.85]
-TEMPERATURES = [0, 70]
 FOLDER = Path("build/ends")
-WORKERS = 8
 
 
-def summary(stdout, bench):
-    """{figure: text} from the first line that signoff sim prints for a bench, or None."""
+def bench_lines(stdout, benches):
+    """{(bench, where): {figure: text} or None} from the lines that signoff sim prints for each
+    run, for example "sweep tt temp=0.0 vdd=0.75: slope_mv_per_c=2.85". A run that printed an
+    error in place of figures maps to None."""
+    runs = {}
     for line in stdout.splitlines():
         head, separator, figures = line.partition(": ")
-        if separator and head.split(" ", 1)[0] == bench:
-            values = dict(item.split("=", 1) for item in figures.split(", ") if "=" in item)
-            return values or None
-    return None
+        bench, _, where = head.partition(" ")
+        if not separator or bench not in benches or not where:
+            continue
+        values = dict(item.split("=", 1) for item in figures.split(", ") if "=" in item)
+        runs[(bench, where)] = values or None
+    return runs
+
+
+def run_folder(out, bench, where):
+    """signoff's run folder for one run, "tt temp=0.0 vdd=0.75" becoming tt_temp_0.0_vdd_0.75."""
+    return Path(out) / "spec" / bench / where.replace(" ", "_").replace("=", "_")
 
 
 def fallbacks(folder):
@@ -42,40 +48,48 @@ def fallbacks(folder):
                for log in Path(folder).rglob("run.log"))
 
 
-def run(bench, corner, vdd, temp):
-    out = FOLDER / f"{bench}_{corner}_{vdd}_{temp}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-               "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(out)]
-    print("running", " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return summary(result.stdout, bench), fallbacks(ROOT / out)
-
-
 def main(argv):
     if len(argv) != 2:
         print(USAGE)
         return 2
-    jobs = [(bench, corner, vdd, temp) for bench in BENCHES for corner in CORNERS
-            for vdd in SUPPLIES for temp in TEMPERATURES]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+
+    # run the grid
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
+               "--at", "vdd=0.75,0.85", "--at", "temp=0,70", "-j", "8", "--out", str(FOLDER)]
+    print("running", " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    table = ROOT / FOLDER / "spec" / "table.md"
+    if not table.is_file():
+        print(f"signoff sim left no table:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        return 1
+    runs = bench_lines(result.stdout, set(BENCHES))
+    if not runs:
+        print(f"signoff sim printed no run:\n{result.stdout[-2000:]}")
+        return 1
+
+    # add each run's figures and fallbacks
     lines = ["# Benches at the supply and temperature ends", "",
-             f"Made by `make ends` on commit {commit()}, {datetime.date.today().isoformat()}: each channel "
-             "bench through `signoff sim` with ota, cmfb and trim_dac extracted from their layouts and "
-             "the other blocks as schematics, no mismatch. A run solves when it prints its figures and "
-             "no operating point fell back to ngspice's transient one.", "",
-             "| bench | corner | vdd (V) | temp (C) | solved | fallbacks | first figures |",
-             "|---|---|---|---|---|---|---|"]
+             f"Made by `make ends` on commit {commit()}, {datetime.date.today().isoformat()}: "
+             f"`{' '.join(command)}`, with ota, cmfb and trim_dac extracted from their layouts and "
+             "the other blocks as schematics, no mismatch.", "",
+             "## Rows", "", "The table that signoff sim writes, worst over the grid.", "",
+             table.read_text().strip(), "",
+             "## Runs", "",
+             "A run solves when it prints its figures and no operating point fell back to ngspice's "
+             "transient one.", "",
+             "| bench | where | solved | fallbacks | first figures |",
+             "|---|---|---|---|---|"]
     unsolved = 0
-    for (bench, corner, vdd, temp), (figures, fell) in zip(jobs, results):
+    for (bench, where), figures in sorted(runs.items()):
+        fell = fallbacks(run_folder(ROOT / FOLDER, bench, where))
         solved = figures is not None and fell == 0
         unsolved += not solved
         shown = ", ".join(f"{name} {value}" for name, value in list((figures or {}).items())[:3])
-        lines.append(f"| {bench} | {corner} | {vdd} | {temp} | {'yes' if solved else 'no'} | {fell} | "
+        lines.append(f"| {bench} | {where} | {'yes' if solved else 'no'} | {fell} | "
                      f"{shown or 'no figures'} |")
-    lines += ["", f"{len(jobs) - unsolved} of {len(jobs)} runs solved.", ""]
+    lines += ["", f"{len(runs) - unsolved} of {len(runs)} runs solved.", ""]
     (ROOT / argv[1]).write_text("\n".join(lines))
-    print(f"wrote {argv[1]}, {unsolved} of {len(jobs)} runs unsolved")
+    print(f"wrote {argv[1]}, {unsolved} of {len(runs)} runs unsolved")
     return 1 if unsolved else 0
 
 

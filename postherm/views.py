@@ -1,10 +1,9 @@
 """Channel rows on the schematics beside the same rows with the drawn blocks extracted.
 
 The sign-off configuration simulates ota, cmfb and trim_dac from their extracted layouts. This
-runner writes a copy of it without the drawn blocks' [[cell]] tables, so that every block is
-simulated from its schematic, runs each bench of the rows through `signoff sim` at the three
-corners with the rows' own samples and ends, and writes each row's worst value per corner
-beside the worst value of the last sign-off run (build/signoff/postherm/spec/values.csv).
+runner runs each bench of the rows through `signoff sim --schematic`, with the rows' own
+corners, samples and ends, and writes each row's worst value per corner beside the worst value
+of the last sign-off run (build/signoff/postherm/spec/values.csv).
 """
 
 import csv
@@ -24,18 +23,6 @@ FOLDER = Path("build/views")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 # benches with no transistors, which have no schematic or extracted view
 NO_VIEWS = {"reset"}
-
-
-def without_cells(text):
-    """The configuration's text with every [[cell]] table left out."""
-    kept, skipping = [], False
-    for line in text.splitlines():
-        header = line.strip()
-        if header.startswith("["):
-            skipping = header == "[[cell]]"
-        if not skipping:
-            kept.append(line)
-    return "\n".join(kept) + "\n"
 
 
 def row_bounds(config):
@@ -77,24 +64,19 @@ def worst_by_corner(path, bounds):
 
 
 def run_schematics(bounds):
-    """Run every bench of the rows on the schematics; returns the values.csv files written."""
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    config = FOLDER / "schematic.toml"
-    config.write_text(without_cells((ROOT / CONFIG).read_text()))
-    files = []
-    for bench in sorted({bench for bench, _, _ in bounds.values()}):
-        out = FOLDER / "schematic" / bench
-        command = ["signoff", "sim", str(config), bench, "--corner", ",".join(CORNERS), "--out", str(out)]
-        print("running", " ".join(command), flush=True)
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        # signoff sim exits non-zero where a row is missed, which this table shows as it is;
-        # a bench that gave no values leaves its cells empty and is counted below.
-        values = ROOT / out / "spec" / "values.csv"
-        if not values.is_file():
-            print(f"  {bench}: no values ({result.stdout.strip()[-300:] or result.stderr.strip()[-300:]})")
-            continue
-        files.append(values)
-    return files
+    """Run every bench of the rows on the schematics, at the rows' own corners, samples and ends;
+    returns the values.csv that signoff sim writes."""
+    out = FOLDER / "schematic"
+    command = ["signoff", "sim", str(CONFIG), *sorted({bench for bench, _, _ in bounds.values()}),
+               "--schematic", "-j", "8", "--out", str(out)]
+    print("running", " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # signoff sim exits non-zero where a row is missed, which this table shows as it is; a
+    # bench that gave no values leaves its cells empty and is counted in main.
+    values = ROOT / out / "spec" / "values.csv"
+    if not values.is_file():
+        raise RuntimeError(f"signoff sim left no values: {result.stdout[-300:] or result.stderr[-300:]}")
+    return values
 
 
 def main(argv):
@@ -110,15 +92,13 @@ def main(argv):
     bounds = {name: value for name, value in bounds.items()
               if name in extracted and value[0] not in NO_VIEWS}
     schematic = {}
-    for path in run_schematics(bounds):
-        for row, corners in worst_by_corner(path, bounds).items():
-            schematic.setdefault(row, {}).update(corners)
+    for row, corners in worst_by_corner(run_schematics(bounds), bounds).items():
+        schematic.setdefault(row, {}).update(corners)
 
     lines = ["# Schematic and extracted figures", "",
              f"Made by `make views` on commit {commit()}, {datetime.date.today().isoformat()}. Each cell "
              "gives a row's worst value at that corner over its samples and supply and temperature "
-             "ends: first with every block simulated from its schematic (`signoff sim` on a copy of "
-             "the configuration without the drawn blocks' layouts), then from the last "
+             "ends: first with every block simulated from its schematic (`signoff sim --schematic`), then from the last "
              "`signoff run signoff/postherm.toml`, with ota, cmfb and trim_dac extracted from their "
              "layouts (capacitance only) and the other blocks as schematics. A cell with no run "
              "shows `-`.", "",

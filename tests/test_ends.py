@@ -1,20 +1,34 @@
 from pathlib import Path
 
-from postherm.ends import fallbacks, summary
+from postherm.ends import bench_lines, fallbacks, run_folder
 
 CASES = Path(__file__).parent / "cases" / "ends_logs"
+BENCHES = {"sweep", "noise"}
 
 
-def test_summary_reads_the_bench_line():
-    stdout = ("sweep tt temp=0 vdd=0.75: slope_mv_per_c=2.85, rail_margin_mv=126.6\n"
-              "row slope, met on the schematic: 2.85 mV/C (at least 0.8) at tt\n")
-    assert summary(stdout, "sweep") == {"slope_mv_per_c": "2.85", "rail_margin_mv": "126.6"}
+def test_bench_lines_key_each_run_by_bench_and_place():
+    stdout = ("sweep tt temp=0.0 vdd=0.75: slope_mv_per_c=2.85, rail_margin_mv=126.6\n"
+              "sweep ss_cold temp=70.0 vdd=0.85: slope_mv_per_c=2.81\n"
+              "row slope, met on the schematic: 2.81 mV/C (at least 0.8) at ss_cold\n")
+    assert bench_lines(stdout, BENCHES) == {
+        ("sweep", "tt temp=0.0 vdd=0.75"): {"slope_mv_per_c": "2.85", "rail_margin_mv": "126.6"},
+        ("sweep", "ss_cold temp=70.0 vdd=0.85"): {"slope_mv_per_c": "2.81"}}
 
 
-def test_summary_of_another_bench_or_no_figures_is_none():
-    assert summary("noise tt: noise_c_rms=0.04\n", "sweep") is None
-    assert summary("sweep tt: error: no data\n", "sweep") is None
-    assert summary("", "sweep") is None
+def test_a_run_with_an_error_has_no_figures():
+    runs = bench_lines("noise tt temp=0.0 vdd=0.75: error: no data\n", BENCHES)
+    assert runs == {("noise", "tt temp=0.0 vdd=0.75"): None}
+
+
+def test_other_lines_and_benches_are_left_out():
+    assert bench_lines("stability tt temp=0.0 vdd=0.75: pm_dm_deg=78\n", BENCHES) == {}
+    assert bench_lines("row noise, met: 0.04 C rms\n", BENCHES) == {}
+    assert bench_lines("", BENCHES) == {}
+
+
+def test_run_folder_follows_the_place():
+    assert run_folder("build/ends", "sweep", "ss_cold temp=0.0 vdd=0.85") == \
+        Path("build/ends/spec/sweep/ss_cold_temp_0.0_vdd_0.85")
 
 
 def test_fallbacks_count_each_log_that_fell_back():

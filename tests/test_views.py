@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from postherm.views import without_cells, worst_by_corner
+from postherm.views import worst_by_corner
 
 CASES = Path(__file__).parent / "cases"
 BOUNDS = {"slope": ("sweep", "min", None), "offset": ("calibration", "max", None),
@@ -40,10 +40,3 @@ def test_missing_file_fails():
     with pytest.raises(FileNotFoundError):
         worst_by_corner(CASES / "views_no_such_file.csv", BOUNDS)
 
-
-def test_cells_are_dropped_and_the_rest_kept():
-    text = ('include = "x.toml"\n\n[library]\ncells = ["ota"]\n\n[[cell]]\nname = "ota"\n'
-            'layout = "a.gds"\n\n[[bench]]\nname = "sweep"\n')
-    kept = without_cells(text)
-    assert "[[cell]]" not in kept and "a.gds" not in kept
-    assert 'cells = ["ota"]' in kept and 'name = "sweep"' in kept
