@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from postherm import spice_run
+
 USAGE = ("usage: python3 -m postherm.blocks BENCH [CORNER ...] [NAME=VALUE ...]\n"
          "(runs under $BLOCKS_OUT, default build/blocks)")
 
@@ -22,6 +24,9 @@ CORNERS = {
     "ss_cold_fast_passives": ("ss", "bcs", "bcs", 0, 0.75),
     "ff_hot_slow_passives": ("ff", "wcs", "wcs", 70, 0.85),
 }
+
+# The longest block bench takes a few minutes, so a run past this bound has hung.
+RUN_SECONDS = 1800
 
 FIGURE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$")
 
@@ -88,13 +93,21 @@ def run(bench, corner, settings=None):
         if count != 1:
             raise SystemExit(f"{bench} has no single .param {name} to set")
     text = text.replace("$ROOT", str(ROOT))
+    try:
+        text = spice_run.localize_images(text, folder)
+    except spice_run.SpiceError as error:
+        print(f"  failed: {error}")
+        return None
     (folder / "run.sp").write_text(text)
 
     print(f"running {bench} at {corner}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    figures = [line.strip() for line in result.stdout.splitlines() if FIGURE.match(line.strip())]
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+    try:
+        returncode, log = spice_run.run("run.sp", folder, RUN_SECONDS)
+    except spice_run.SpiceError as error:
+        print(f"  failed: {error}")
+        return None
+    figures = [line.strip() for line in log.splitlines() if FIGURE.match(line.strip())]
+    if returncode != 0 or "Error" in log:
         print(f"  failed, see {folder / 'run.log'}")
         return None
 

@@ -5,7 +5,6 @@ import os
 import random
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,17 +13,23 @@ from pathlib import Path
 
 import numpy as np
 
-from postherm import measure
+from postherm import measure, spice_run
 from postherm.measure import MeasureError, read_wrdata
 
-USAGE = "usage: python3 -m postherm.logic_bench [FOLDER] [--jobs N] (FOLDER defaults to $SIGNOFF_DIR)"
+USAGE = ("usage: python3 -m postherm.logic_bench [FOLDER] [--jobs N] [--case NAME ...]\n"
+         "(FOLDER defaults to $SIGNOFF_DIR; --case runs the named cases and their nominal runs only)")
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = Path("model/postherm.va")
 MODEL_LIBRARY = Path("build/model/postherm.osdi")
-LOGIC_IMAGE = Path("build/rtl/postherm_cal.vvp")
+LOGIC_IMAGE = spice_run.LOGIC_IMAGE
+LOGIC_LINK = LOGIC_IMAGE.name.lower()
 
 MAX_JOBS = 3
+
+# A case takes under a second on one thread, so a run that passes its bound has hung.
+CASE_SECONDS = 60
+SLOPE_SECONDS = 30
 
 # host clock, reset and reference
 PERIOD = 1 / 32768
@@ -253,7 +258,8 @@ def case_deck(case, setup, root=ROOT):
         "AIN [clk rst_n cmp] [clk_d rst_n_d cmp_d] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1n fall_delay=1n)",
         f"ALOGIC [clk_d rst_n_d cmp_d] [{digital}] null sequencer",
-        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{root / LOGIC_IMAGE}"]',
+        "* The image is linked into the run folder, because ngspice lowers the case of this line.",
+        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{LOGIC_LINK}"]',
         f"AOUT [{digital}] [{analog}] to_lines",
         f".model to_lines dac_bridge(out_low=0 out_high={vdd:g} t_rise=20n t_fall=20n)",
         "",
@@ -423,16 +429,19 @@ def output_slope(data):
 
 # run the cases
 
-def simulate(deck, folder, data_name):
-    """Run one deck in its own folder and return its data."""
+def simulate(deck, folder, data_name, seconds, logic=False):
+    """Run one deck in its own folder, within seconds, and return its data."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    try:
+        if logic:
+            spice_run.link_logic_image(folder, ROOT)
+        returncode, log = spice_run.run("run.sp", folder, seconds)
+    except spice_run.SpiceError as error:
+        raise BenchError(str(error)) from None
     trouble = [line.strip() for line in log.splitlines() if SIMULATOR_TROUBLE.search(line)]
-    if result.returncode != 0 or trouble:
-        raise BenchError(f"{folder}: ngspice exit {result.returncode}"
+    if returncode != 0 or trouble:
+        raise BenchError(f"{folder}: ngspice exit {returncode}"
                          + (f", {trouble[0]}" if trouble else ""))
     try:
         return read_wrdata(folder / data_name)
@@ -492,7 +501,7 @@ def evaluate(case, data, setup, band):
 
 def run_case(case, setup, folder, band, keep=False):
     started = time.monotonic()
-    data = simulate(case_deck(case, setup), folder, "logic.dat")
+    data = simulate(case_deck(case, setup), folder, "logic.dat", CASE_SECONDS, logic=True)
     checks, code, half, residual, error = evaluate(case, data, setup, band)
 
     # keep the data of failed runs only
@@ -503,7 +512,7 @@ def run_case(case, setup, folder, band, keep=False):
 
 
 def measure_slope(setup, folder):
-    return output_slope(simulate(slope_deck(setup), folder, "slope.dat"))
+    return output_slope(simulate(slope_deck(setup), folder, "slope.dat", SLOPE_SECONDS))
 
 
 def bench_cases():
@@ -606,6 +615,7 @@ def case_line(result):
 def parse_arguments(argv):
     folder = None
     jobs = MAX_JOBS
+    names = []
     arguments = list(argv[1:])
     while arguments:
         argument = arguments.pop(0)
@@ -613,6 +623,10 @@ def parse_arguments(argv):
             if not arguments or not arguments[0].isdigit() or int(arguments[0]) < 1:
                 raise BenchError(USAGE)
             jobs = min(int(arguments.pop(0)), MAX_JOBS)
+        elif argument == "--case":
+            if not arguments or arguments[0].startswith("-"):
+                raise BenchError(USAGE)
+            names.append(arguments.pop(0))
         elif folder is None and not argument.startswith("-"):
             folder = argument
         else:
@@ -620,13 +634,25 @@ def parse_arguments(argv):
     folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise BenchError(USAGE)
-    return Path(folder).resolve(), jobs
+    return Path(folder).resolve(), jobs, names
+
+
+def selected_cases(cases, names):
+    """The named cases and the nominal runs that they are compared with, or every case."""
+    if not names:
+        return cases
+    known = {case.name: case for case in cases}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise BenchError(f"no case {', '.join(unknown)}")
+    wanted = set(names) | {known[name].nominal for name in names if known[name].nominal}
+    return [case for case in cases if case.name in wanted]
 
 
 def main(argv):
     started = time.monotonic()
     try:
-        folder, jobs = parse_arguments(argv)
+        folder, jobs, names = parse_arguments(argv)
         check_built()
         setup = setup_from_environment()
 
@@ -639,7 +665,7 @@ def main(argv):
         print(f"output slope {slope * 1e3:.4f} mV/C, DONE band {band * 1e6:.1f} uV", flush=True)
 
         # run the logic cases
-        cases = bench_cases()
+        cases = selected_cases(bench_cases(), names)
         print(f"running {len(cases)} cases, {jobs} at once", flush=True)
         results = run_all(cases, setup, folder, band, jobs)
         compare_nominal(results)

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from postherm import measure
+from postherm import measure, spice_run
 from postherm.blocks import OSDI
 from postherm.measure import MeasureError
 
@@ -58,6 +57,9 @@ TRANSISTOR_DECKS = ["sense_core", "feedback", "amplifier", "comparator", "supply
 
 ERROR_LINE = re.compile(r"^\s*error\b", re.I | re.M)
 FALLBACK = "Transient op started"
+
+# Each deck takes under a minute on one thread, so a run past this bound has hung.
+RUN_SECONDS = 900
 
 
 # sensing core
@@ -352,12 +354,13 @@ def simulate(name, folder, settings):
     write_deck(name, folder, settings)
     print(f"running {name}", flush=True)
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
+    try:
+        returncode, text = spice_run.run(f"{name}.sp", folder, RUN_SECONDS, log_name=f"{name}.log")
+    except spice_run.SpiceError as error:
+        raise MeasureError(f"{name}: {error}") from None
     seconds = time.monotonic() - start
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {folder / name}.log")
+    if returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {returncode}, see {folder / name}.log")
     if ERROR_LINE.search(text):
         raise MeasureError(f"{name}: {ERROR_LINE.search(text).group(0).strip()}..., see {folder / name}.log")
     if FALLBACK in text:

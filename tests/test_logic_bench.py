@@ -1,6 +1,6 @@
 """Calibration logic bench checks on synthetic runs"""
 
-import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +8,7 @@ import pytest
 
 from postherm import calibration_record as record
 from postherm import logic_bench as bench
+from postherm import spice_run
 from postherm.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -133,7 +134,8 @@ def test_stop_leaves_room_after_done():
 def test_case_deck_sets_the_offset_from_the_trim_step_and_loads_the_logic():
     deck = bench.case_deck(bench.Case("offset_m2.00", -2.0), setup(), root=Path("/project"))
     assert ".model postherm postherm_analog offset=-0.00104" in deck
-    assert 'sim_args=["/project/build/rtl/postherm_cal.vvp"]' in deck
+    assert 'sim_args=["postherm_cal.vvp"]' in deck
+    assert "/project" not in deck.split("pre_osdi")[0]
     assert "pre_osdi /project/build/model/postherm.osdi" in deck
     assert "set num_threads=1" in deck
     assert "in_low=0.4 in_high=0.4" in deck
@@ -381,39 +383,79 @@ def test_output_slope_from_the_sweep():
 
 # runs
 
-def fake_ngspice(monkeypatch, stdout, returncode=0, data=None):
-    def run(command, cwd, capture_output, text):
-        if data is not None:
-            (Path(cwd) / "logic.dat").write_text(data)
-        return subprocess.CompletedProcess(command, returncode, stdout, "")
-    monkeypatch.setattr(bench.subprocess, "run", run)
+def fake_ngspice(monkeypatch, folder, stdout, returncode=0, data=None, stderr=None, sleep=None):
+    """Leave the stand-in's answer in the run folder."""
+    folder.mkdir(parents=True)
+    (folder / "fake.log").write_text(stdout)
+    (folder / "fake.status").write_text(str(returncode))
+    if data is not None:
+        (folder / "fake.dat").write_text(data)
+    if stderr is not None:
+        (folder / "fake.err").write_text(stderr)
+    if sleep is not None:
+        (folder / "fake.sleep").write_text(str(sleep))
+    monkeypatch.setattr(spice_run, "NGSPICE", str(CASES / "fake_ngspice.sh"))
+    return folder
 
 
 def test_simulate_refuses_a_logic_image_that_did_not_load(tmp_path, monkeypatch):
-    log = ("build/rtl/postherm_cal.vvp: Unable to open input file.\n"
-           "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n")
-    fake_ngspice(monkeypatch, log, data="time v(clk)\n0 0\n1e-6 0.8\n")
-    with pytest.raises(bench.BenchError):
-        bench.simulate("* deck\n", tmp_path / "run", "logic.dat")
+    log = "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n"
+    folder = fake_ngspice(monkeypatch, tmp_path / "run", log, data="time v(clk)\n0 0\n1e-6 0.8\n",
+                          stderr="postherm_cal.vvp: Unable to open input file.\n")
+    with pytest.raises(bench.BenchError, match="did not start"):
+        bench.simulate("* deck\n", folder, "logic.dat", 10)
+
+
+def test_simulate_stops_a_waiting_co_simulation_at_once(tmp_path, monkeypatch):
+    folder = fake_ngspice(monkeypatch, tmp_path / "run", "", stderr="postherm_cal.vvp: Unable to open input file.\n",
+                          sleep=20)
+    started = time.monotonic()
+    with pytest.raises(bench.BenchError, match="did not start"):
+        bench.simulate("* deck\n", folder, "logic.dat", 15)
+    assert time.monotonic() - started < 3
+
+
+def test_simulate_fails_a_run_past_its_bound(tmp_path, monkeypatch):
+    folder = fake_ngspice(monkeypatch, tmp_path / "run", "", data="time v(clk)\n0 0\n1e-6 0.8\n", sleep=20)
+    started = time.monotonic()
+    with pytest.raises(bench.BenchError, match="no result within 1 s"):
+        bench.simulate("* deck\n", folder, "logic.dat", 1)
+    assert time.monotonic() - started < 3
 
 
 def test_simulate_refuses_an_exit_status_and_a_missing_or_garbled_file(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, "No. of Data Rows : 2\n", returncode=1, data="time v(clk)\n0 0\n1e-6 0.8\n")
+    folder = fake_ngspice(monkeypatch, tmp_path / "exit", "No. of Data Rows : 2\n", returncode=1,
+                          data="time v(clk)\n0 0\n1e-6 0.8\n")
     with pytest.raises(bench.BenchError):
-        bench.simulate("* deck\n", tmp_path / "exit", "logic.dat")
-    fake_ngspice(monkeypatch, "No. of Data Rows : 2\n")
+        bench.simulate("* deck\n", folder, "logic.dat", 10)
+    folder = fake_ngspice(monkeypatch, tmp_path / "missing", "No. of Data Rows : 2\n")
     with pytest.raises(bench.BenchError):
-        bench.simulate("* deck\n", tmp_path / "missing", "logic.dat")
-    fake_ngspice(monkeypatch, "No. of Data Rows : 2\n", data=(CASES / "logic_garbled.dat").read_text())
+        bench.simulate("* deck\n", folder, "logic.dat", 10)
+    folder = fake_ngspice(monkeypatch, tmp_path / "garbled", "No. of Data Rows : 2\n",
+                          data=(CASES / "logic_garbled.dat").read_text())
     with pytest.raises(bench.BenchError):
-        bench.simulate("* deck\n", tmp_path / "garbled", "logic.dat")
+        bench.simulate("* deck\n", folder, "logic.dat", 10)
 
 
 def test_simulate_returns_the_data_of_a_clean_run(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, "No. of Data Rows : 2\n", data="time v(clk)\n0 0\n1e-6 0.8\n")
-    data = bench.simulate("* deck\n", tmp_path / "clean", "logic.dat")
+    folder = fake_ngspice(monkeypatch, tmp_path / "clean", "No. of Data Rows : 2\n",
+                          data="time v(clk)\n0 0\n1e-6 0.8\n")
+    data = bench.simulate("* deck\n", folder, "logic.dat", 10)
     assert data["v(clk)"].tolist() == [0.0, 0.8]
-    assert (tmp_path / "clean" / "run.sp").read_text() == "* deck\n"
+    assert (folder / "run.sp").read_text() == "* deck\n"
+
+
+def test_simulate_links_the_logic_image_under_a_lower_case_name(tmp_path, monkeypatch):
+    root = tmp_path / "Clone"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / bench.LOGIC_IMAGE).write_text("image\n")
+    monkeypatch.setattr(bench, "ROOT", root)
+    folder = fake_ngspice(monkeypatch, tmp_path / "Upper", "No. of Data Rows : 2\n",
+                          data="time v(clk)\n0 0\n1e-6 0.8\n")
+    deck = bench.case_deck(bench.Case("offset_m2.00", -2.0), setup())
+    bench.simulate(deck, folder, "logic.dat", 10, logic=True)
+    link = folder / "postherm_cal.vvp"
+    assert link.is_symlink() and link.resolve() == (root / bench.LOGIC_IMAGE).resolve()
 
 
 def result(name, code, nominal=None):
@@ -450,12 +492,24 @@ def test_arguments(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.parse_arguments(["bench"])
-    assert bench.parse_arguments(["bench", str(tmp_path), "--jobs", "8"]) == (tmp_path, 3)
+    assert bench.parse_arguments(["bench", str(tmp_path), "--jobs", "8"]) == (tmp_path, 3, [])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.parse_arguments(["bench", "--jobs", "2"]) == (tmp_path, 2)
-    for garbled in (["bench", "--jobs"], ["bench", "--jobs", "two"], ["bench", "a", "b"]):
+    assert bench.parse_arguments(["bench", "--jobs", "2"]) == (tmp_path, 2, [])
+    assert bench.parse_arguments(["bench", "--case", "a", "--case", "b"]) == (tmp_path, 3, ["a", "b"])
+    for garbled in (["bench", "--jobs"], ["bench", "--jobs", "two"], ["bench", "a", "b"],
+                    ["bench", "--case"], ["bench", "--case", "--jobs", "2"]):
         with pytest.raises(bench.BenchError):
             bench.parse_arguments(garbled)
+
+
+def test_selected_cases_bring_their_nominal_runs():
+    cases = bench.bench_cases()
+    assert bench.selected_cases(cases, []) == cases
+    names = [case.name for case in bench.selected_cases(cases, ["jitter1_offset_m0.40"])]
+    assert names == ["offset_m0.40", "jitter1_offset_m0.40"]
+    assert [case.name for case in bench.selected_cases(cases, ["offset_p1.00"])] == ["offset_p1.00"]
+    with pytest.raises(bench.BenchError):
+        bench.selected_cases(cases, ["offset_nokit"])
 
 
 def test_missing_build_fails_the_bench(tmp_path, monkeypatch, capsys):
