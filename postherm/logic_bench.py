@@ -25,7 +25,7 @@ MODEL_LIBRARY = Path("build/model/postherm.osdi")
 LOGIC_IMAGE = spice_run.LOGIC_IMAGE
 LOGIC_LINK = LOGIC_IMAGE.name.lower()
 
-MAX_JOBS = 3
+MAX_JOBS = 2
 
 # A case takes under a second on one thread, so a run that passes its bound has hung.
 CASE_SECONDS = 60

@@ -492,10 +492,10 @@ def test_arguments(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.parse_arguments(["bench"])
-    assert bench.parse_arguments(["bench", str(tmp_path), "--jobs", "8"]) == (tmp_path, 3, [])
+    assert bench.parse_arguments(["bench", str(tmp_path), "--jobs", "8"]) == (tmp_path, 2, [])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.parse_arguments(["bench", "--jobs", "2"]) == (tmp_path, 2, [])
-    assert bench.parse_arguments(["bench", "--case", "a", "--case", "b"]) == (tmp_path, 3, ["a", "b"])
+    assert bench.parse_arguments(["bench", "--case", "a", "--case", "b"]) == (tmp_path, 2, ["a", "b"])
     for garbled in (["bench", "--jobs"], ["bench", "--jobs", "two"], ["bench", "a", "b"],
                     ["bench", "--case"], ["bench", "--case", "--jobs", "2"]):
         with pytest.raises(bench.BenchError):
@@ -601,7 +601,7 @@ def test_summary_counts_the_half_millivolt_limit_apart_from_half_an_lsb():
 def test_record_arguments():
     assert record.parse_arguments(["record", "out.md"]) == ("out.md", 1000, 2, False)
     assert record.parse_arguments(["record", "out.md", "--runs", "50", "--jobs", "9", "--defaults"]) == (
-        "out.md", 50, 3, True)
+        "out.md", 50, 2, True)
     for garbled in (["record"], ["record", "out.md", "--runs"], ["record", "out.md", "--runs", "0"],
                     ["record", "a.md", "b.md"], ["record", "out.md", "--fast"]):
         with pytest.raises(bench.BenchError):
