@@ -7,6 +7,7 @@ RTL := rtl/postherm_cal.sv
 BUILD := build
 DRAWN := ota cmfb trim_dac
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
+GATES := $(BUILD)/flow/postherm_cal_cells.spice
 
 .PHONY: all rtl model layout flow rules channel test unit rtl-test signoff crossings review views ends
 .PHONY: model-records logic-supply plots clean
@@ -38,12 +39,17 @@ flow:
 	$(PYTHON) -m postherm.flow
 	$(PYTHON) -m postherm.gate_netlist
 
+# routed netlist for the power-up bench's logic current, made once
+$(GATES): $(RTL) $(wildcard flow/*)
+	$(PYTHON) -m postherm.flow
+	$(PYTHON) -m postherm.gate_netlist
+
 # the kit's latch-up tie distance and wide-line spaces, measured on the drawn blocks
 rules: layout
 	$(PYTHON) -m postherm.kit_rules $(GDS)
 
 # channel at typical: temperature sweep and power-up with the logic
-channel: rtl
+channel: rtl $(GATES)
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
 	signoff sim $(CONFIG) powerup --corner tt
 
@@ -65,19 +71,19 @@ signoff: rtl model layout flow
 	exit $$status
 
 # corners outside CI (results kept in doc/crossings.md)
-crossings: rtl
+crossings: rtl $(GATES)
 	$(PYTHON) -m postherm.crossings doc/crossings.md
 
 # design-review runs outside CI (results kept in doc/review_runs.md)
-review: rtl
+review: rtl $(GATES)
 	$(PYTHON) -m postherm.review doc/review_runs.md
 
 # every row on the schematics beside the last sign-off run's extracted figures (doc/views.md)
-views: rtl layout
+views: rtl layout $(GATES)
 	$(PYTHON) -m postherm.views doc/views.md
 
 # every channel bench at the supply and temperature ends of each corner (doc/ends.md)
-ends: rtl layout
+ends: rtl layout $(GATES)
 	$(PYTHON) -m postherm.ends doc/ends.md
 
 # model records outside CI: the fitted model's transfer at 0.1 C steps and 1,000 calibrations
@@ -89,14 +95,14 @@ model-records: rtl model layout
 	$(PYTHON) -m postherm.model_records join doc/model_records.md || status=1; \
 	exit $$status
 
-# the logic's supply current from the routed netlist in transistors, outside CI because one
-# corner's transient takes over a quarter of an hour
+# the logic's supply current through the whole calibration, from the routed netlist in
+# transistors, outside CI because one corner takes a quarter of an hour
 logic-supply: flow
 	mkdir -p $(BUILD)/logic_supply
-	printf 'include = "signoff/postherm.toml"\n\n[[bench]]\nname = "logic_supply"\ndeck = "benches/logic_supply.sp"\nminutes = 90\n' \
+	printf 'include = "signoff/postherm.toml"\n\n[[bench]]\nname = "logic_supply"\ndeck = "benches/logic_supply.sp"\npost = "python3 -m postherm.post logic_supply"\nminutes = 60\n' \
 		> $(BUILD)/logic_supply/logic_supply.toml
 	signoff sim $(BUILD)/logic_supply/logic_supply.toml logic_supply --corner tt,ss_cold,ff_hot \
-		--samples 0 -j 3 --out $(BUILD)/logic_supply/run
+		--samples 0 -j 2 --out $(BUILD)/logic_supply/run
 
 # datasheet curves from the last sign-off run
 plots: layout

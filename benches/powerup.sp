@@ -5,22 +5,31 @@
 .include cells/postherm.spice
 .include benches/sensing.spice
 .include benches/host.spice
+.include build/flow/postherm_cal_cells.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param tramp=100u trelease={0.95*tramp+50u}
 .param tran_reltol=1e-4
 .csparam vsupply={vdd}
 .csparam tranrel={tran_reltol}
 
-* The run has two stages. The first simulates power-up with the logic co-simulated. The
+* The run has three stages. The first simulates power-up with the logic co-simulated. The
 * second is parsed again without the logic, because a co-simulation cannot run twice, and
 * solves the same channel at the final code. Mismatch draws follow the netlist's order, so
-* the channel comes first and is the same instance in both stages.
+* the channel comes first and is the same instance in both stages. The third simulates the
+* routed logic alone in standard cells, for its supply current in reset.
 .param stage=1 code=16
+.param tclk=1u tstart=5u reset_cycles=2
+.csparam logic_stop={tstart+reset_cycles*tclk+tclk}
+
+.if (stage < 3)
 
 * channel, host loads and reference
 Xanalog vdd 0 vref preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half cmp outp outn vsense postherm_analog
 Xload 0 outp outn done host_load
 Xhost vref 0 host_reference
+
+.endif
 
 .if (stage == 1)
 
@@ -35,7 +44,7 @@ RCLK clk_src clk 10k
 Xlogic vdd 0 clk rst_n cmp preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half done cal_logic
 
-.else
+.elseif (stage == 2)
 
 * run mode at the final code, through the same line drivers
 VSUP vdd 0 {vdd}
@@ -44,6 +53,27 @@ Xlines vdd 0 0 preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t1
 
 * The divider node floats on gate leakage alone; start Newton near its balance point.
 .nodeset v(xanalog.xcore.vg)={0.5*vdd}
+
+.else
+
+* The logic is static CMOS, so its charge per clock cycle does not depend on the clock rate.
+* Its leakage is read with the clock stopped, then a 1 MHz clock runs a few cycles in reset.
+VSUP vdd 0 {vdd}
+VLINES vlines 0 {vdd}
+VCLK clk_src 0 pulse(0 {vdd} {tstart} 20n 20n {tclk/2-20n} {tclk} {reset_cycles})
+RCLK clk_src clk 10k
+CCLK clk 0 50f
+VRST rst_n 0 0
+VCMP cmp 0 0
+
+* routed logic, loaded by the channel's line drivers
+Xgates vdd 0 clk rst_n cmp preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half done postherm_cal_cells
+Xlines vlines 0 preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half done
++ line_preset line_cal line_eq line_strobe line0 line1 line2 line3 line4 line5 line6 line7 line8
++ line9 line10 line11 line12 line13 line14 line15 line16 line17 line18 line19 line20 line21 line22
++ line23 line24 line25 line26 line27 line28 line29 line30 line_half line_done line_drivers
 
 .endif
 
@@ -77,5 +107,15 @@ reset
 option klu
 dc temp 0 70 1
 wrdata reference.dat v(outp) v(outn) v(vref)
+
+* routed logic in reset
+alterparam stage = 3
+reset
+* Set a charge tolerance of 0.1 fC and trtol 1, because with the defaults the transient stops
+* with 'timestep too small' at a clock edge. An absolute tolerance of 1 fA keeps the sum of
+* about 3,000 transistors' leakage to the operating point's.
+option method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-15 klu
+tran 10n $&logic_stop 0 250n
+wrdata logic.dat i(vsup) v(clk) v(rst_n) v(done)
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from postherm import measure
+from postherm import logic_current, measure
 from postherm.measure import MeasureError
 
 # 0.1 C band of the channel, in C
@@ -14,6 +14,10 @@ BAND_C = 0.1
 
 # output-referred offset divided by the noise gain 1 + R2/R1
 NOISE_GAIN = 5.0
+
+# clock period and settling time of the logic supply runs, as in their decks
+LOGIC_PERIOD = 1e-6
+LOGIC_SETTLE = 2e-6
 
 # The CMFB holds the output common mode within 13 mV of VREF at every corner and crossing, so a
 # solution farther off is a false operating point that Newton stopped on without an error.
@@ -141,13 +145,33 @@ def powerup(folder):
     emit("done_ms", done_at * 1e3)
     emit("done_error_c", abs(measure.value_at(time, vod, done_at) - target) / abs(slope))
 
-    # supply power after calibration, with the logic's estimate
+    # supply power after calibration, with the logic in standard cells
     current = -column(data, "i(vsup)")
     stop = time[-1]
     power = vdd * measure.window_mean(time, current, stop - 0.5e-3, stop)
-    logic_estimate = 30e-9 * vdd
+    logic = logic_figures(folder / "logic.dat", vdd)
     emit("power_transistors_uw", power * 1e6)
-    emit("power_uw", (power + logic_estimate) * 1e6)
+    emit("power_uw", (power + vdd * logic["reset"]) * 1e6)
+
+
+def logic_figures(path, vdd):
+    """The routed logic's supply figures from one run, printed in nA and fC."""
+    time, data = scale_and_columns(measure.read_wrdata(path))
+    figures = logic_current.state_currents(
+        time, -column(data, "i(vsup)"), column(data, "v(clk)"), column(data, "v(rst_n)"),
+        column(data, "v(done)"), vdd, LOGIC_PERIOD, LOGIC_SETTLE)
+    for name, value in figures.items():
+        if name.endswith("_cycles"):
+            emit(f"logic_{name}", value)
+        elif name.endswith("_charge"):
+            emit(f"logic_{name}_fc", value * 1e15)
+        else:
+            emit(f"logic_{name}_na", value * 1e9)
+    return figures
+
+
+def logic_supply(folder):
+    logic_figures(folder / "logic.dat", supply_voltage())
 
 
 def _code_point(folder, name):
@@ -322,6 +346,7 @@ BENCHES = {
     "noise": noise,
     "startup": startup,
     "supply": supply,
+    "logic_supply": logic_supply,
 }
 
 

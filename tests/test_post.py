@@ -118,13 +118,52 @@ def test_powerup_settles_against_the_reference(folder, capsys):
     current = np.full_like(time, -900e-9)
     write(folder / "powerup.dat", ["time", "v(outp)", "v(outn)", "v(done)", "i(vsup)"],
           [time, 0.2 + vod / 2, 0.2 - vod / 2, done, current])
+    write_logic(folder, leakage=30e-9, charge=100e-15)
     assert post.main(["post", "powerup", str(folder)]) == 0
     result = figures(capsys)
     expected = 0.5 + 0.1 * np.log(0.01 / 0.15e-3)
     assert result["settle_ms"] == pytest.approx(expected, abs=2e-3)
     assert result["done_ms"] == pytest.approx(1.0, abs=2e-3)
     assert result["power_transistors_uw"] == pytest.approx(0.72, rel=1e-6)
+    logic = 30e-9 + 100e-15 * 32768
+    assert result["logic_reset_na"] == pytest.approx(logic * 1e9, rel=1e-3)
+    assert result["power_uw"] == pytest.approx(0.72 + 0.8 * logic * 1e6, rel=1e-6)
     assert result["done_error_c"] < 0.1
+
+
+def write_logic(folder, leakage, charge):
+    """The third stage's run: reset with the clock stopped, then two 1 MHz cycles, each drawing
+    its charge in 2 ns after the rising edge."""
+    steps = np.arange(8001)
+    time = steps * 1e-9
+    clk = np.zeros_like(time)
+    current = np.full_like(time, leakage)
+    for edge in (5000, 6000):
+        clk[edge:edge + 500] = 0.8
+        current[edge:edge + 2] += charge / 2e-9
+    write(folder / "logic.dat", ["time", "i(vsup)", "v(clk)", "v(rst_n)", "v(done)"],
+          [time, -current, clk, np.zeros_like(time), np.zeros_like(time)])
+
+
+def test_powerup_without_the_logic_run_fails(folder, capsys):
+    temperature = np.arange(70, -1, -1.0)
+    write(folder / "reference.dat", ["temp-sweep", "v(outp)", "v(outn)", "v(vref)"],
+          [temperature, 0.2 + 1e-3 * temperature, 0.2 - 1e-3 * temperature, np.full_like(temperature, 0.2)])
+    time = np.linspace(0, 3e-3, 3001)
+    write(folder / "powerup.dat", ["time", "v(outp)", "v(outn)", "v(done)", "i(vsup)"],
+          [time, np.full_like(time, 0.237), np.full_like(time, 0.163), np.where(time > 1e-3, 0.8, 0.0),
+           np.full_like(time, -900e-9)])
+    assert post.main(["post", "powerup", str(folder)]) == 1
+    assert "logic.dat" in capsys.readouterr().err
+
+
+def test_logic_supply_of_a_reset_run(folder, capsys):
+    write_logic(folder, leakage=20e-9, charge=50e-15)
+    assert post.main(["post", "logic_supply", str(folder)]) == 0
+    result = figures(capsys)
+    assert result["logic_reset_leakage_na"] == pytest.approx(20, rel=1e-3)
+    assert result["logic_reset_charge_fc"] == pytest.approx(50, rel=1e-3)
+    assert result["logic_reset_cycles"] == 2
 
 
 def write_point(folder, name, vod, code=None):
