@@ -102,6 +102,29 @@ def model_agreement(runs, output):
     save(fig, output / "model_agreement.png")
 
 
+def tracking(runs, output):
+    """Sampled differential output's error after the ADC's switch closes, at 45 C."""
+    fig, axis = figure()
+    for corner in CORNERS:
+        folder = runs / "tracking" / f"{corner}_temp_45.0"
+        temperature, sweep = rising(read_wrdata(folder / "slope.dat"))
+        vod = sweep["v(outp)"] - sweep["v(outn)"]
+        slope = (np.interp(45, temperature, vod) - np.interp(30, temperature, vod)) / 15
+        time, data = scale_and_columns(read_wrdata(folder / "tracking.dat"))
+        closed = time[np.nonzero(data["v(track)"] > 0.5)[0][0]]
+        settled = np.interp(closed - 1e-6, time, data["v(outp)"] - data["v(outn)"])
+        after = (time > closed) & (data["v(track)"] > 0.5)
+        error = (data["v(samplep)"] - data["v(samplen)"] - settled) / abs(slope)
+        axis.semilogx((time[after] - closed) * 1e6, error[after], label=corner)
+    for band in (0.1, -0.1, 0.01, -0.01):
+        axis.axhline(band, color="grey", linewidth=0.6)
+    axis.set_ylim(-1, 1)
+    axis.set_xlabel("time after the sampling switch closes (us)")
+    axis.set_ylabel("sampled output error (C)")
+    axis.legend()
+    save(fig, output / "tracking.png")
+
+
 def main(argv):
     if len(argv) != 3:
         print(USAGE, file=sys.stderr)
@@ -113,6 +136,7 @@ def main(argv):
     loop_gain(runs, output)
     offsets(runs, output)
     model_agreement(runs, output)
+    tracking(runs, output)
     return 0
 
 

@@ -1,6 +1,7 @@
 """Bench figures from ngspice data"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -106,10 +107,10 @@ def stability(folder):
         emit(f"ugf_{mode}_khz", crossing / 1e3)
 
 
-def _reference(folder):
-    """DC operating point of the same channel at the final code, and its slope."""
-    temperature, data = rising(measure.read_wrdata(folder / "reference.dat"))
-    check_common_mode(data, "reference")
+def _reference(folder, name="reference.dat"):
+    """DC operating point of the same channel at a fixed code, and its slope."""
+    temperature, data = rising(measure.read_wrdata(folder / name))
+    check_common_mode(data, name)
     vod = column(data, "v(outp)") - column(data, "v(outn)")
     slope, _ = measure.slope_and_nonlinearity(temperature, vod)
     corner_temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
@@ -312,6 +313,133 @@ def supply(folder):
     emit("shift_signed_c", (after - before) / slope)
 
 
+def _held_residuals(folder, names):
+    """Run-mode residuals (input-referred) of the held points that exist, by code."""
+    residuals = {}
+    for name in names:
+        if (folder / f"{name}.dat").is_file():
+            code, residual = _code_point(folder, name)
+            residuals[code] = residual
+    return residuals
+
+
+def _logged_code(folder):
+    """The final code that the deck counted and printed once."""
+    text = (folder / "run.log").read_text(errors="replace")
+    codes = re.findall(r"^code = (\S+)\s*$", text, flags=re.MULTILINE)
+    if len(codes) != 1:
+        raise MeasureError(f"the log holds {len(codes)} final codes, not one")
+    try:
+        code = float(codes[0])
+    except ValueError:
+        raise MeasureError(f"final code {codes[0]} is not a number") from None
+    if code != round(code) or not 0 <= code <= 31:
+        raise MeasureError(f"final code {codes[0]} is not a 5-bit code")
+    return int(round(code))
+
+
+def reference(folder):
+    time, data = scale_and_columns(measure.read_wrdata(folder / "arrival.dat"))
+    vod = column(data, "v(outp)") - column(data, "v(outn)")
+    vdd = supply_voltage()
+
+    # code found, and the ideal code from the residuals with VSENSE at VREF
+    found = _logged_code(folder)
+    ideal, ideal_residual = _code_point(folder, "held_ideal")
+    neighbours = _held_residuals(folder, ("held_below", "held_above"))
+    if not neighbours or any(abs(code - ideal) != 1 for code in neighbours):
+        raise MeasureError(f"the held points do not neighbour the ideal code {ideal}")
+    best = min({ideal: ideal_residual, **neighbours}.items(), key=lambda item: abs(item[1]))[0]
+    if best != ideal:
+        raise MeasureError(f"code {best} has a smaller residual than the ideal code {ideal}")
+    step = np.mean([(residual - ideal_residual) / (code - ideal)
+                    for code, residual in neighbours.items()])
+    emit("ideal_code", ideal)
+    emit("code_error", found - ideal)
+    emit("ideal_residual_lsb", ideal_residual / step)
+
+    # operating points at the found and the ideal code
+    target, slope = _reference(folder, "ideal.dat")
+    found_target, found_slope = _reference(folder, "found.dat")
+    emit("reference_vod_mv", target * 1e3)
+
+    # output when DONE rises
+    done_at = measure.first_rise(time, column(data, "v(done)"), vdd / 2)
+    if done_at is None:
+        raise MeasureError("DONE never rose")
+    at_done = measure.value_at(time, vod, done_at)
+    emit("done_ms", done_at * 1e3)
+    emit("done_error_c", abs(at_done - target) / abs(slope))
+    emit("done_settling_c", abs(at_done - found_target) / abs(found_slope))
+
+    # offset shift from the reference error during calibration, at the ideal code
+    code, error_residual = _code_point(folder, "held_error")
+    if code != ideal:
+        raise MeasureError(f"held_error: code {code} is not the ideal code {ideal}")
+    emit("error_shift_c", abs(error_residual - ideal_residual) * NOISE_GAIN / abs(slope))
+
+
+# quiet stretch before the sampling switch closes, taken as the settled output
+TRACK_QUIET = 10e-6
+
+# time from the switch opening to the next sample
+NEXT_SAMPLE = 1e-3
+
+# largest distance in C between the transient's start and the swept operating point
+TRACK_START_LIMIT = 0.05
+
+
+def tracking(folder):
+    temperature, sweep_data = rising(measure.read_wrdata(folder / "slope.dat"))
+    check_common_mode(sweep_data, "slope")
+    vod_sweep = column(sweep_data, "v(outp)") - column(sweep_data, "v(outn)")
+    slope, _ = measure.slope_and_nonlinearity(temperature, vod_sweep)
+    time, data = scale_and_columns(measure.read_wrdata(folder / "tracking.dat"))
+    vod = column(data, "v(outp)") - column(data, "v(outn)")
+    sampled = column(data, "v(samplep)") - column(data, "v(samplen)")
+    track = column(data, "v(track)")
+
+    # switch closing and opening
+    closed = measure.first_rise(time, track, 0.5)
+    if closed is None:
+        raise MeasureError("the sampling switch never closes")
+    after = time > closed
+    opened = measure.first_rise(time[after], 1.0 - track[after], 0.5)
+    if opened is None:
+        raise MeasureError("the sampling switch never opens")
+    if closed < TRACK_QUIET:
+        raise MeasureError(f"the switch closes at {closed * 1e6:.3g} us, before "
+                           f"{TRACK_QUIET * 1e6:.3g} us of quiet output")
+    emit("window_us", (opened - closed) * 1e6)
+
+    # settled output, checked against the swept operating point
+    settled = measure.window_mean(time, vod, closed - TRACK_QUIET, closed)
+    corner_temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not np.isfinite(corner_temperature):
+        raise MeasureError("SIGNOFF_TEMP is not set to a number")
+    start_error = abs(settled - np.interp(corner_temperature, temperature, vod_sweep)) / abs(slope)
+    if start_error > TRACK_START_LIMIT:
+        raise MeasureError(f"the output before the sample is {start_error:.3g} C from the swept "
+                           "operating point")
+    emit("settled_vod_mv", settled * 1e3)
+
+    # tracking of the sampled voltage inside the window
+    inside = (time >= closed) & (time <= opened)
+    for name, band_c in (("track_0p1c_us", 0.1), ("track_0p01c_us", 0.01)):
+        reached = measure.settle_time(time[inside], sampled[inside], settled,
+                                      band_c * abs(slope))
+        if reached is None:
+            raise MeasureError(f"the sample is not within {band_c} C of the output by the end "
+                               f"of the {(opened - closed) * 1e6:.3g} us window")
+        emit(name, (reached - closed) * 1e6)
+    emit("kick_c", float(np.max(np.abs(vod[inside] - settled))) / abs(slope))
+    emit("sample_error_c", abs(measure.value_at(time, sampled, opened) - settled) / abs(slope))
+
+    # output before the next sample
+    emit("recovery_c", abs(measure.value_at(time, vod, opened + NEXT_SAMPLE) - settled)
+         / abs(slope))
+
+
 BENCHES = {
     "sweep": sweep,
     "stability": stability,
@@ -322,6 +450,8 @@ BENCHES = {
     "noise": noise,
     "startup": startup,
     "supply": supply,
+    "tracking": tracking,
+    "reference": reference,
 }
 
 
