@@ -31,6 +31,13 @@ Xanalog vdd 0 vref preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t1
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half cmp outp outn vsense postherm_analog
 Xload 0 outp outn done host_load
 
+* test offset
+* A positive idiff flows half into S1P and half out of S1N and raises the ideal code by about
+* one for each nanoampere, so that a run can put the code's top bit either way.
+.param idiff=0
+IDIFP 0 xanalog.xchannel.s1p {idiff/2}
+IDIFN xanalog.xchannel.s1n 0 {idiff/2}
+
 * host reference, behind the source impedance of host_reference
 .if (vref_arrive > vref_rise)
 VRAMP ramp 0 pwl(0 0 {vref_arrive-vref_rise} 0 {vref_arrive} {vref_final})
@@ -41,9 +48,11 @@ XRHOST source vref 0 rhigh w=0.5e-6 l=2e-6 ; about 5 kOhm
 
 .if (stage == 1)
 
-* reference error, shorted once CAL falls
-VERR source ramp {vref_error}
-SERR source ramp 0 cal cal_low
+* reference error while CAL is high, then the ramp's own value
+VERR held ramp {vref_error}
+SCAL source held cal 0 cal_high
+SRUN source ramp 0 cal cal_low
+.model cal_high sw vt={vdd/2} ron=1 roff=1e12
 .model cal_low sw vt={-vdd/2} ron=1 roff=1e12
 
 * supply ramp, host reset and clock

@@ -6,9 +6,11 @@
 .include benches/host.spice
 
 * Switch timing: the sampling switch closes at tclose and stays closed for the track window,
-* then the run goes on 1 ms past the switch opening, where the next sample would start.
-* vstartp and vstartn set the charge left on the sampling capacitors before the switch closes.
-.param tclose=20u track=100u vstartp=0 vstartn=0
+* then the run goes on 1 ms past the switch opening, where the next sample would start. The
+* 150 us window is the longest tracking time to 0.01 C over the corners and ends (126 us, ss at
+* 0.75 V and 0 C), rounded up. vstartp and vstartn set the charge left on the sampling
+* capacitors before the switch closes; both empty is the default.
+.param tclose=20u track=150u vstartp=0 vstartn=0
 .param topen={tclose+track} tstop={tclose+track+1.02m}
 .csparam tstop={tstop}
 

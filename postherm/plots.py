@@ -118,7 +118,8 @@ def tracking(runs, output):
         axis.semilogx((time[after] - closed) * 1e6, error[after], label=corner)
     for band in (0.1, -0.1, 0.01, -0.01):
         axis.axhline(band, color="grey", linewidth=0.6)
-    axis.set_ylim(-1, 1)
+    axis.set_yscale("symlog", linthresh=0.01)
+    axis.set_xlim(0.01, None)
     axis.set_xlabel("time after the sampling switch closes (us)")
     axis.set_ylabel("sampled output error (C)")
     axis.legend()
