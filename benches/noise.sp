@@ -13,7 +13,7 @@ XDUT vdd 0 vref outp outn vsense sensing code=16
 .include benches/solver.spice
 .option pivrel=1e-2
 * The divider node floats on gate leakage alone; start Newton near its balance point.
-.nodeset v(xdut.xanalog.xcore.vg)={0.5*vdd}
+.nodeset v(xdut.xanalog.xcore.vg)={vdd-0.32}
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,5 +27,10 @@ wrdata slope.dat v(outp) v(outn) v(vref)
 noise v(outp,outn) VSUP dec 20 0.05 20
 setplot noise1
 wrdata noise.dat onoise_spectrum
+
+* each device's share, integrated from 0.1 to 10 Hz
+noise v(outp,outn) VSUP dec 20 0.1 10 1
+setplot noise4
+print all > contributors.txt
 .endc
 .end

@@ -43,7 +43,7 @@ Xlines vdd 0 0 preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t1
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half done run_lines code={code}
 
 * The divider node floats on gate leakage alone; start Newton near its balance point.
-.nodeset v(xanalog.xcore.vg)={0.5*vdd}
+.nodeset v(xanalog.xcore.vg)={vdd-0.32}
 
 .endif
 

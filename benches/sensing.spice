@@ -70,7 +70,7 @@ Xload VSS OUTP OUTN DONE host_load
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF CMP OUTP OUTN DONE vinput=0 ioffset=0 idiff=0
 Xchannel VDD VSS VSENSE VREF PRESET CAL EQ STROBE
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-+ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF CMP OUTP OUTN channel
++ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 HALF CMP OUTP OUTN NBIAS channel
 Xload VSS OUTP OUTN DONE host_load
 
 * input held vinput away from VREF through the sensing core's output resistance

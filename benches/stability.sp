@@ -8,7 +8,7 @@ VSUP vdd 0 {vdd}
 Xhost vref 0 host_reference
 
 * core and channel blocks in run mode, with the amplifier outputs brought out
-Xcore vdd 0 preset vsense sense_core
+Xcore vdd 0 preset vsense nbias sense_core
 Xbias vdd 0 preset pbias nbias bias
 Xota vdd 0 vxn vxp amp_p amp_n cmfb pbias nbias s1p s1n ota
 Xcmfb vdd 0 outp outn vref cmfb pbias cmfb
@@ -33,7 +33,7 @@ IZN 0 outn dc 0 ac 0
 .include benches/solver.spice
 .option klu
 * The divider node floats on gate leakage alone; start Newton near its balance point.
-.nodeset v(xcore.vg)={0.5*vdd}
+.nodeset v(xcore.vg)={vdd-0.32}
 .control
 set num_threads=1
 set wr_singlescale

@@ -22,7 +22,7 @@ Xload 0 outp outn done host_load
 .include benches/solver.spice
 .option pivrel=1e-2
 * The divider node floats on gate leakage alone; start Newton near its balance point.
-.nodeset v(xanalog.xcore.vg)={0.5*vdd}
+.nodeset v(xanalog.xcore.vg)={vdd-0.32}
 .control
 set num_threads=1
 set wr_singlescale
@@ -32,7 +32,7 @@ set wr_vecnames
 option klu
 dc VSUP $&vsupply $&vsupply 1
 let vsense = v(vsense)
-let nbias = v(xanalog.xchannel.nbias)
+let nbias = v(xanalog.nbias)
 let pbias = v(xanalog.xchannel.pbias)
 wrdata startup_op.dat vsense nbias pbias
 
@@ -42,7 +42,7 @@ reset
 option method=gear reltol=1e-4
 tran 0.5u 1.5m
 let vsense = v(vsense)
-let nbias = v(xanalog.xchannel.nbias)
+let nbias = v(xanalog.nbias)
 let pbias = v(xanalog.xchannel.pbias)
 wrdata startup.dat vsense nbias pbias
 .endc

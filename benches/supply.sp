@@ -14,7 +14,7 @@ XDUT vdd 0 vref outp outn vsense sensing code=16
 .include benches/solver.spice
 .option pivrel=1e-2
 * The divider node floats on gate leakage alone; start Newton near its balance point.
-.nodeset v(xdut.xanalog.xcore.vg)={0.5*vdd}
+.nodeset v(xdut.xanalog.xcore.vg)={vdd-0.32}
 .control
 set num_threads=1
 set wr_singlescale

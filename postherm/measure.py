@@ -177,6 +177,81 @@ def integrated_noise(frequency, density, low=0.1, high=10.0):
     return float(math.sqrt(np.trapezoid(power, grid)))
 
 
+def _device_label(name):
+    """Instance path inside the channel, without the element letter and the bench's own levels."""
+    path = name.split(".", 1)[1] if "." in name else name
+    for prefix in ("xdut.xanalog.", "xdut."):
+        if path.startswith(prefix):
+            return path[len(prefix):]
+    return path
+
+
+def noise_contributors(path):
+    """Integrated output noise in V rms and each device's share of its power, from ngspice's
+    'print all' of the integrated-noise plot of a .noise run with a summary per point.
+
+    A device's power is the sum of its generators' (onoise_total_DEVICE_GENERATOR), because
+    the device totals of some compact models do not add up to the whole."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    # name = value lines
+    values = {}
+    for line in lines:
+        name, separator, value = line.rpartition(" = ")
+        if not separator or not name:
+            raise MeasureError(f"{path}: unparsed line: {line[:80]}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed value: {line[:80]}") from None
+        if not math.isfinite(number) or number < 0:
+            raise MeasureError(f"{path}: bad noise value: {line[:80]}")
+        if name.startswith("onoise_total"):
+            values.setdefault(name, []).append(number)
+    if "onoise_total" not in values:
+        raise MeasureError(f"{path}: no onoise_total")
+    total = values.pop("onoise_total")[0]
+    if not total > 0:
+        raise MeasureError(f"{path}: zero output noise")
+
+    # devices are the names that extend no other name
+    prefix = "onoise_total_"
+    names = {name[len(prefix):]: numbers for name, numbers in values.items()
+             if name.startswith(prefix)}
+    if not names:
+        raise MeasureError(f"{path}: no device contributions (run .noise with a summary)")
+    devices = set()
+    generators = {}
+    for name in names:
+        owner = None
+        for index, character in enumerate(name):
+            if character == "_" and name[:index] in names:
+                owner = name[:index]
+                break
+        if owner is None:
+            devices.add(name)
+        else:
+            generators.setdefault(owner, []).append(name)
+
+    # sum each device's generators
+    power = {}
+    for device in devices:
+        parts = generators.get(device)
+        numbers = ([value for part in parts for value in names[part]] if parts
+                   else names[device])
+        label = _device_label(device)
+        power[label] = power.get(label, 0.0) + sum(value * value for value in numbers)
+    summed = sum(power.values())
+    if abs(summed - total * total) > 0.02 * total * total:
+        raise MeasureError(f"{path}: the devices add up to {math.sqrt(summed):.4g} V rms "
+                           f"against a total of {total:.4g} V rms")
+    return total, {label: value / summed for label, value in power.items()}
+
+
 def input_offset(v_outp, v_outn, noise_gain=5.0):
     """Offset referred to the OTA input: |Vod| over the noise gain."""
     return abs(v_outp - v_outn) / noise_gain

@@ -233,6 +233,18 @@ def noise(folder):
     emit("noise_uv_rms", rms * 1e6)
     emit("noise_c_rms", rms / abs(slope))
 
+    # largest contributors, from the second run over exactly 0.1 to 10 Hz
+    total, shares = measure.noise_contributors(folder / "contributors.txt")
+    if abs(total - rms) > NOISE_AGREEMENT * rms:
+        raise MeasureError(f"the contributors' run integrates to {total * 1e6:.4g} uV rms "
+                           f"against {rms * 1e6:.4g} uV rms from the spectrum")
+    ranked = sorted(shares, key=shares.get, reverse=True)
+    for place, device in enumerate(ranked[:3], start=1):
+        print(f"note: contributor {place} is {device}, {100 * shares[device]:.1f} % of the power")
+        emit(f"top{place}_share_pct", 100 * shares[device])
+    emit("core_share_pct", 100 * sum(share for device, share in shares.items()
+                                     if device.startswith("xcore.")))
+
 
 def brownout(folder):
     time, data = scale_and_columns(measure.read_wrdata(folder / "brownout.dat"))
@@ -312,6 +324,64 @@ def supply(folder):
     emit("shift_signed_c", (after - before) / slope)
 
 
+# ngspice integrates each generator on its own, the spectrum is integrated here on a log grid
+NOISE_AGREEMENT = 0.05
+
+# A 0.1 Hz point that strays this far from the 20 mV sweep has lost the leakage balance.
+SUPPLY_AGREEMENT = 0.1
+
+
+def supply_rejection(frequency, vod, slope):
+    """Output shift in C per mV of supply ripple, from the supply-to-output gain."""
+    frequency, vod = measure._check_series(frequency, vod, "supply response")
+    if slope == 0:
+        raise MeasureError("flat output: no slope")
+    return frequency, np.abs(vod) * 1e-3 / abs(slope)
+
+
+def psrr(folder):
+    temperature, data = rising(measure.read_wrdata(folder / "slope.dat"))
+    check_common_mode(data, "slope")
+    slope, _ = measure.slope_and_nonlinearity(
+        temperature, column(data, "v(outp)") - column(data, "v(outn)"))
+
+    # small-signal response
+    frequency, response = scale_and_columns(
+        measure.read_wrdata(folder / "psrr.dat", complex_columns=True))
+    frequency = np.real(frequency)
+    vod = column(response, "v(outp)") - column(response, "v(outn)")
+    frequency, rejection = supply_rejection(frequency, vod, slope)
+    if frequency[0] > 0.1 or frequency[-1] < 1e3:
+        raise MeasureError(f"supply response {frequency[0]:.3g}..{frequency[-1]:.3g} Hz "
+                           "does not span 0.1 Hz to 1 kHz")
+    low = float(np.interp(np.log(0.1), np.log(frequency), rejection))
+    emit("dc_c_per_mv", low)
+    emit("khz_c_per_mv", float(np.interp(np.log(1e3), np.log(frequency), rejection)))
+    worst = int(np.argmax(rejection))
+    emit("worst_c_per_mv", rejection[worst])
+    emit("worst_hz", frequency[worst])
+    emit("dc_gain_db", 20 * np.log10(max(abs(vod[0]), 1e-12)))
+
+    # the same at DC, from the supply sweep
+    supply, swept = scale_and_columns(measure.read_wrdata(folder / "supply_dc.dat"))
+    check_common_mode(swept, "supply_dc")
+    supply, vod_dc = measure._check_series(
+        supply, column(swept, "v(outp)") - column(swept, "v(outn)"), "supply sweep")
+    gain_dc = (vod_dc[-1] - vod_dc[0]) / (supply[-1] - supply[0])
+    sweep_value = abs(gain_dc) * 1e-3 / abs(slope)
+    emit("sweep_c_per_mv", sweep_value)
+    emit("shift_signed_c_per_mv", gain_dc * 1e-3 / slope)
+    if abs(sweep_value - low) > SUPPLY_AGREEMENT * max(sweep_value, low) + 2e-3:
+        raise MeasureError(f"0.1 Hz gives {low:.4g} C/mV but the supply sweep {sweep_value:.4g} "
+                           "C/mV, so the small-signal operating point is not the DC one")
+
+    # curve for the datasheet
+    with open(folder / "psrr_curve.csv", "w") as handle:
+        handle.write("frequency_hz,c_per_mv\n")
+        for point, value in zip(frequency, rejection):
+            handle.write(f"{point:.6g},{value:.6g}\n")
+
+
 BENCHES = {
     "sweep": sweep,
     "stability": stability,
@@ -322,6 +392,7 @@ BENCHES = {
     "noise": noise,
     "startup": startup,
     "supply": supply,
+    "psrr": psrr,
 }
 
 

@@ -1,5 +1,7 @@
 """Bench figure tests on synthetic ngspice data"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -235,15 +237,118 @@ def write_slope(folder, slope):
           [temperature, 0.2 + vod / 2, 0.2 - vod / 2, np.full_like(vod, 0.2)])
 
 
-def test_noise_in_degrees(folder, capsys):
+CONTRIBUTORS = Path(__file__).parent / "cases" / "noise_contributors.txt"
+
+
+def write_noise(folder, contributors_lines):
     write_slope(folder, 2e-3)
     frequency = np.logspace(-2, 2, 81)
     write(folder / "noise.dat", ["frequency", "onoise_spectrum"],
           [frequency, np.full_like(frequency, 100e-6 / np.sqrt(9.9))])
+    (folder / "contributors.txt").write_text("\n".join(contributors_lines) + "\n")
+
+
+def test_noise_in_degrees(folder, capsys):
+    write_noise(folder, CONTRIBUTORS.read_text().splitlines())
     assert post.main(["post", "noise", str(folder)]) == 0
     result = figures(capsys)
     assert result["noise_uv_rms"] == pytest.approx(100, rel=1e-3)
     assert result["noise_c_rms"] == pytest.approx(0.05, rel=1e-3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_noise_contributors_ranked_from_their_generators(folder, capsys, reverse):
+    lines = CONTRIBUTORS.read_text().splitlines()
+    write_noise(folder, lines[::-1] if reverse else lines)
+    assert post.main(["post", "noise", str(folder)]) == 0
+    output = capsys.readouterr().out
+    result = {name: float(value) for name, value in
+              (line.split(" = ") for line in output.splitlines() if " = " in line)}
+    # generators, not the device totals: 49 + 1, 25, 16 + 1 and 8 % of 1e-8 V^2
+    assert result["top1_share_pct"] == pytest.approx(50, rel=1e-6)
+    assert result["top2_share_pct"] == pytest.approx(25, rel=1e-6)
+    assert result["top3_share_pct"] == pytest.approx(17, rel=1e-6)
+    assert result["core_share_pct"] == pytest.approx(50, rel=1e-6)
+    assert "contributor 1 is xcore.xmd.nsg13_lv_nmos" in output
+    assert "contributor 3 is xchannel.xfeedback.xr1n1.nr1" in output
+
+
+def test_noise_contributors_that_miss_a_device_are_refused(folder):
+    lines = [line for line in CONTRIBUTORS.read_text().splitlines() if "rfloat0" not in line]
+    write_noise(folder, lines)
+    assert post.main(["post", "noise", str(folder)]) == 1
+
+
+def test_garbled_noise_contributors_are_refused(folder):
+    lines = CONTRIBUTORS.read_text().splitlines()
+    lines[4] = lines[4].replace(" = ", " ")
+    write_noise(folder, lines)
+    assert post.main(["post", "noise", str(folder)]) == 1
+
+
+def test_noise_without_contributors_fails(folder):
+    write_noise(folder, [])
+    (folder / "contributors.txt").unlink()
+    assert post.main(["post", "noise", str(folder)]) == 1
+
+
+def write_psrr(folder, response, sweep_gain, slope=2.5e-3):
+    write_slope(folder, slope)
+    frequency = np.logspace(-1, 5, 61)
+    vod = response(frequency)
+    write(folder / "psrr.dat", ["frequency", "frequency", "v(outp)", "v(outp)", "v(outn)", "v(outn)"],
+          [frequency, 0 * frequency, 0.2 + vod.real / 2, vod.imag / 2,
+           0.2 - vod.real / 2, -vod.imag / 2])
+    supply = np.array([0.79, 0.8, 0.81])
+    vod_dc = sweep_gain * (supply - 0.8) + 1e-3
+    write(folder / "supply_dc.dat", ["v-sweep", "v(outp)", "v(outn)", "v(vref)"],
+          [supply, 0.2 + vod_dc / 2, 0.2 - vod_dc / 2, np.full_like(supply, 0.2)])
+
+
+def low_pass(frequency):
+    # 0.25 V/V at DC, so 0.1 C/mV at 2.5 mV/C, with a pole at 1 kHz
+    return -0.25 / (1 + 1j * frequency / 1e3)
+
+
+def peaking(frequency):
+    # 0.1 V/V at DC rising to about 0.4 V/V near 10 kHz
+    s = 1j * frequency / 1e4
+    return 0.1 * (1 + 10 * s) / (1 + 0.5 * s + s * s)
+
+
+def test_supply_rejection_in_degrees_per_millivolt(folder, capsys):
+    write_psrr(folder, low_pass, -0.25)
+    assert post.main(["post", "psrr", str(folder)]) == 0
+    result = figures(capsys)
+    assert result["dc_c_per_mv"] == pytest.approx(0.1, rel=1e-4)
+    assert result["khz_c_per_mv"] == pytest.approx(0.1 / np.sqrt(2), rel=1e-3)
+    assert result["worst_c_per_mv"] == pytest.approx(0.1, rel=1e-4)
+    assert result["worst_hz"] == pytest.approx(0.1)
+    assert result["sweep_c_per_mv"] == pytest.approx(0.1, rel=1e-6)
+    assert result["shift_signed_c_per_mv"] == pytest.approx(-0.1, rel=1e-6)
+    curve = np.loadtxt(folder / "psrr_curve.csv", delimiter=",", skiprows=1)
+    assert curve.shape == (61, 2)
+
+
+def test_supply_rejection_worst_at_a_peak(folder, capsys):
+    write_psrr(folder, peaking, 0.1)
+    assert post.main(["post", "psrr", str(folder)]) == 0
+    result = figures(capsys)
+    assert result["dc_c_per_mv"] == pytest.approx(0.04, rel=1e-3)
+    assert result["shift_signed_c_per_mv"] == pytest.approx(0.04, rel=1e-6)
+    assert result["worst_hz"] > 3e3
+    assert result["worst_c_per_mv"] > 0.1
+
+
+def test_supply_rejection_off_its_operating_point_is_refused(folder):
+    write_psrr(folder, low_pass, -0.15)
+    assert post.main(["post", "psrr", str(folder)]) == 1
+
+
+def test_supply_rejection_without_the_sweep_fails(folder):
+    write_psrr(folder, low_pass, -0.25)
+    (folder / "supply_dc.dat").unlink()
+    assert post.main(["post", "psrr", str(folder)]) == 1
 
 
 def test_supply_shift_in_degrees(folder, capsys):

@@ -1,5 +1,6 @@
 * sensing core bench
 .include cells/sense_core.spice
+.include cells/bias.spice
 .param well_leak=0 gate_mismatch=0
 .csparam gate_fraction={gate_mismatch}
 
@@ -9,7 +10,11 @@
 
 VDD vdd 0 {vdd}
 VPRESET preset 0 dc 0
-X1 vdd 0 preset vsense sense_core
+X1 vdd 0 preset vsense nbias sense_core
+
+* bias block on the same supply, its current apart
+VBIAS vdd vdd_bias dc 0
+XBIAS vdd_bias 0 preset pbias nbias bias
 IRS 0 vsense dc 0 ac 0
 ITAU 0 x1.vg dc 0 ac 1
 
@@ -18,7 +23,7 @@ ITAU 0 x1.vg dc 0 ac 1
 * lower divider capacitor's gate current.
 IWELL x1.vg 0 dc {well_leak}
 IMIS x1.vg 0 dc 0
-.nodeset v(x1.vg)={0.5*vdd}
+.nodeset v(x1.vg)={vdd-0.32}
 
 .control
 set num_threads=1
@@ -35,12 +40,18 @@ set vg_bal = "$&v(x1.vg)"
 set vsense_op = "$&v(vsense)"
 set vdd_value = "$&v(vdd)"
 let vg_mv = 1e3*v(x1.vg)
-let balance_ratio = v(x1.vg)/v(vdd)
-let balance_offset_mv = 1e3*(v(x1.vg) - v(vdd)/2)
+let vlo_mv = 1e3*v(x1.vlo)
+let balance_ratio = (v(vdd) - v(x1.vg))/(v(vdd) - v(x1.vlo))
+let balance_offset_mv = 1e3*(v(x1.vg) - (v(vdd) + v(x1.vlo))/2)
 let vsense_corner_mv = 1e3*v(vsense)
-let current_corner_na = -1e9*i(vdd)
+let current_corner_na = -1e9*(i(vdd) - i(vbias))
+let source_na = 1e9*@n.x1.xmd.nsg13_lv_nmos[ids]
+let degeneration_mv = 1e3*(v(vdd) - v(x1.src))
 let diode_below_threshold_mv = 1e3*(@n.x1.xmd.nsg13_lv_nmos[vth] - v(vsense))
 echo "vg_mv = $&vg_mv"
+echo "vlo_mv = $&vlo_mv"
+echo "source_na = $&source_na"
+echo "degeneration_mv = $&degeneration_mv"
 echo "balance_ratio = $&balance_ratio"
 echo "balance_offset_mv = $&balance_offset_mv"
 echo "vsense_corner_mv = $&vsense_corner_mv"
@@ -68,7 +79,7 @@ if abs(sweep_error_uv) > 20
 end
 let vsense_mv = 1e3*v(vsense)[37]
 let slope_mv_per_c = 1e3*(v(vsense)[45] - v(vsense)[30])/15
-let current_na = -1e9*i(vdd)[37]
+let current_na = -1e9*(i(vdd)[37] - i(vbias)[37])
 let vsense_0c_mv = 1e3*v(vsense)[0]
 let vsense_70c_mv = 1e3*v(vsense)[70]
 set slope_value = "$&slope_mv_per_c"
@@ -133,7 +144,7 @@ end
 alter VPRESET dc = $vdd_value
 op
 let preset_error_mv = 1e3*v(x1.mid) - 1e3*$vg_bal
-let tap_offset_mv = 1e3*(v(x1.mid) - v(vdd)/2)
+let tap_offset_mv = 1e3*(v(x1.mid) - (v(vdd) + v(x1.vlo))/2)
 let preset_gap_mv = 1e3*(v(x1.vg) - v(x1.mid))
 echo "preset_error_mv = $&preset_error_mv"
 echo "tap_offset_mv = $&tap_offset_mv"
@@ -143,10 +154,12 @@ end
 set tap_value = "$&v(x1.mid)"
 alter VPRESET dc = 0
 
-* VG just after PRESET falls, release step included
+* VG 100 us after PRESET falls, release step included
+* VLO moves by a few mV when the bias boost ends, and VG follows it by half within tens of us,
+* so the error is read once VLO has settled.
 alter @VPRESET[pwl] = [ 0 $vdd_value 20u $vdd_value 20.02u 0 ]
 option method=gear
-tran 10n 24u
+tran 50n 120u
 let vg_release = v(x1.vg)[length(v(x1.vg)) - 1]
 let release_error_mv = 1e3*vg_release - 1e3*$vg_bal
 let release_step_mv = 1e3*(vg_release - v(x1.vg)[0])
@@ -157,8 +170,9 @@ if abs(1e3*(v(x1.vg)[0] - $tap_value)) > 0.02
 end
 
 * predicted VSENSE error at 1 ms
-* The power-up bench releases PRESET 50 us after a 100 us ramp reaches 95 %, at 145 us.
-let settle_time = 1e-3 - 145e-6
+* The power-up bench releases PRESET 50 us after a 100 us ramp reaches 95 %, at 145 us, and the
+* error above is read 100 us later.
+let settle_time = 1e-3 - 245e-6
 let predicted_error_uv = abs(1e3*release_error_mv*$gain_value*exp(-settle_time/($tau_value*1e-3)))
 let predicted_error_c = 1e-3*predicted_error_uv/abs($slope_value)
 echo "predicted_error_uv = $&predicted_error_uv"

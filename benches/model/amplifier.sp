@@ -14,7 +14,7 @@ VCAL cal 0 0
 VEQ eq 0 0
 VSTROBE strobe 0 0
 Xchannel vdd 0 vsense vref preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half cmp outp outn channel
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half cmp outp outn nbias channel
 Xload 0 outp outn done host_load
 
 * code lines from one swept level, at mid-scale for the operating point

@@ -9,7 +9,7 @@ VDD vdd 0 {vdd}
 VPRESET preset 0 0
 X1 vdd 0 preset vsense sense_core
 ITEST 0 vsense dc 0
-.nodeset v(x1.vg)={0.5*vdd}
+.nodeset v(x1.vg)={vdd-0.32}
 
 .control
 set num_threads=1

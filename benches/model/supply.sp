@@ -20,7 +20,7 @@ Xload 0 outp outn done host_load
 .include $ROOT/benches/solver.spice
 .option klu
 * The divider node floats on gate leakage alone; start Newton near its balance point.
-.nodeset v(xanalog.xcore.vg)={0.5*vdd}
+.nodeset v(xanalog.xcore.vg)={vdd-0.32}
 
 * Hold CMP low in the transient's operating point. At tt and 0.85 V the comparator's NOR latch
 * otherwise sat balanced at mid-supply, where it drew 0.79 uA, and a noiseless transient kept it
