@@ -7,7 +7,8 @@
 
 VDD vdd 0 {vdd}
 VPRESET preset 0 0
-X1 vdd 0 preset vsense sense_core
+X1 vdd 0 preset vsense nbias sense_core
+XBIAS vdd 0 preset pbias nbias bias
 ITEST 0 vsense dc 0
 .nodeset v(x1.vg)={vdd-0.32}
 
