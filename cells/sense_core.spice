@@ -16,12 +16,20 @@ XMCN PRESETC PRESETB VLO VSS sg13_lv_nmos w=0.3u l=2u ng=1
 * the sink's current in preset and in run, so VLO does not move at the release. In weak
 * inversion their VSG follows the source's over process and temperature, which keeps the
 * degeneration near 0.1 to 0.2 V at every corner.
-XMR1 MID MID VDD VDD sg13_lv_pmos w=40u l=20u ng=4   ; 800 um2 each for 0.1 mV of mismatch at MID; W/L 2 puts VLO near 0.16 V at tt
-XMR2 VLO VLO MID MID sg13_lv_pmos w=40u l=20u ng=4   ; own n-well on MID, no body effect
-XMLS1 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1   ; four bias units, about 120 nA at tt, for a low-impedance tap
+XMR1 MID MID VDD VDD sg13_lv_pmos w=66u l=11u ng=6   ; 730 um2 each for 0.1 mV of mismatch at MID; W/L 6 at three times the unit current of W/L 2 keeps VLO near 0.16 V at tt
+XMR2 VLO VLO MID MID sg13_lv_pmos w=66u l=11u ng=6   ; own n-well on MID, no body effect
+XMLS1 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1   ; twelve bias units, about 360 nA at tt, so VLO and MID settle within the preset
 XMLS2 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
 XMLS3 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
 XMLS4 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XMLS5 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XMLS6 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XMLS7 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XMLS8 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XMLS9 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XMLS10 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XMLS11 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+XMLS12 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
 XCLO VDD VLO VDD VDD sg13_lv_pmos w=10u l=10u ng=1   ; about 1 pF, keeps fast supply edges from moving VLO against VDD
 
 * At ss, 0.75 V and 0 C the two diodes need more than the supply, the sinks leave saturation and
