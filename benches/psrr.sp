@@ -33,7 +33,8 @@ dc VSUP $below $above 0.01
 wrdata supply_dc.dat v(outp) v(outn) v(vref)
 
 * slope for the conversion to C
-dc temp 30 45 1
+* Run upwards from 0 C, because the first point at 30 C failed at ss_cold.
+dc temp 0 45 1
 wrdata slope.dat v(outp) v(outn) v(vref)
 .endc
 .end
