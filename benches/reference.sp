@@ -12,11 +12,17 @@
 .csparam tstop={tstop}
 .csparam verror={vref_error}
 
-* The host's VREF ramps from 0 V in vref_rise and reaches its final value vref_delay after
-* RST_N rises (negative: before). Until CAL falls it stays vref_error from that value. The
-* defaults have VREF present from the start.
+* The host's VREF ramps from 0 V in vref_rise and reaches its final value plus vref_error
+* vref_delay after RST_N rises (negative: before). It steps to its final value over 1 us
+* right after calibration ends. The defaults have VREF present from the start.
 .param vref_delay=-1 vref_rise=10u vref_error=0
 .param vref_arrive={trelease+vref_delay}
+
+* Calibration ends on the 18th rising clock edge after RST_N rises. The step follows CAL in
+* time rather than through a switch on CAL: with two ideal switches selecting the host source
+* on CAL, the transient slowed to over 20 minutes at ss_cold and ff_hot.
+.param cal_end={7u+(ceil((trelease-7u)/30.52u)+17)*30.52u}
+.param vref_held={vref_final+vref_error}
 
 * The run has two stages, as in the power-up bench. The first simulates power-up with the
 * logic co-simulated. The second is parsed again without the logic and solves the same channel
@@ -39,21 +45,18 @@ IDIFP 0 xanalog.xchannel.s1p {idiff/2}
 IDIFN xanalog.xchannel.s1n 0 {idiff/2}
 
 * host reference, behind the source impedance of host_reference
-.if (vref_arrive > vref_rise)
-VRAMP ramp 0 pwl(0 0 {vref_arrive-vref_rise} 0 {vref_arrive} {vref_final})
-.else
-VRAMP ramp 0 {vref_final}
-.endif
 XRHOST source vref 0 rhigh w=0.5e-6 l=2e-6 ; about 5 kOhm
 
 .if (stage == 1)
 
-* reference error while CAL is high, then the ramp's own value
-VERR held ramp {vref_error}
-SCAL source held cal 0 cal_high
-SRUN source ramp 0 cal cal_low
-.model cal_high sw vt={vdd/2} ron=1 roff=1e12
-.model cal_low sw vt={-vdd/2} ron=1 roff=1e12
+.if (vref_arrive > cal_end)
+VHOST source 0 pwl(0 0 {vref_arrive-vref_rise} 0 {vref_arrive} {vref_final})
+.elseif (vref_arrive > vref_rise)
+VHOST source 0 pwl(0 0 {vref_arrive-vref_rise} 0 {vref_arrive} {vref_held}
++ {cal_end+1u} {vref_held} {cal_end+2u} {vref_final})
+.else
+VHOST source 0 pwl(0 {vref_held} {cal_end+1u} {vref_held} {cal_end+2u} {vref_final})
+.endif
 
 * supply ramp, host reset and clock
 VSUP vdd 0 pwl(0 0 {tramp} {vdd})
@@ -68,8 +71,8 @@ Xlogic vdd 0 clk rst_n cmp preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t1
 
 .else
 
-* run mode at a fixed code, through the same line drivers, and VREF vref_hold off
-VERR source ramp {vref_hold}
+* run mode at a fixed code, through the same line drivers, with VREF vref_hold off
+VHOST source 0 {vref_final+vref_hold}
 VSUP vdd 0 {vdd}
 Xlines vdd 0 0 preset cal eq strobe t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 half done run_lines code={code}

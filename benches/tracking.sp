@@ -7,10 +7,15 @@
 
 * Switch timing: the sampling switch closes at tclose and stays closed for the track window,
 * then the run goes on 1 ms past the switch opening, where the next sample would start. The
-* 150 us window is the longest tracking time to 0.01 C over the corners and ends (126 us, ss at
-* 0.75 V and 0 C), rounded up. vstartp and vstartn set the charge left on the sampling
-* capacitors before the switch closes; both empty is the default.
-.param tclose=20u track=150u vstartp=0 vstartn=0
+* 200 us window is the longest tracking time to 0.01 C over the corners, the ends and the start
+* charges below (147 us, ss at 0.75 V and 0 C with start=1), rounded up.
+.param tclose=20u track=200u
+
+* Charge left on the sampling capacitors: both empty (start=0), or one at VDD and the other at
+* VSS (start=1 charges the OUTP side, start=-1 the OUTN side). A capacitor pair left at opposite
+* rails, as after a full-scale sample of another channel, kicks the differential output hardest.
+.param start=0
+.param vstartp={vdd*(start > 0)} vstartn={vdd*(start < 0)}
 .param topen={tclose+track} tstop={tclose+track+1.02m}
 .csparam tstop={tstop}
 

@@ -18,7 +18,7 @@ USAGE = "usage: python3 -m postherm.ends OUTPUT.md"
 
 CONFIG = "signoff/postherm.toml"
 BENCHES = ["sweep", "stability", "noise", "supply", "startup", "transitions", "calibration",
-           "powerup", "brownout"]
+           "powerup", "brownout", "tracking", "reference"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SUPPLIES = [0.75, 0.85]
 TEMPERATURES = [0, 70]
