@@ -106,7 +106,11 @@ def tracking(runs, output):
     """Sampled differential output's error after the ADC's switch closes, at 45 C."""
     fig, axis = figure()
     for corner in CORNERS:
-        folder = runs / "tracking" / f"{corner}_temp_45.0"
+        names = [f"{corner}_start_0.0_temp_45.0", f"{corner}_temp_45.0"]
+        folders = [runs / "tracking" / name for name in names if (runs / "tracking" / name).is_dir()]
+        if not folders:
+            raise FileNotFoundError(f"no tracking run at {corner}, 45 C, empty capacitors")
+        folder = folders[0]
         temperature, sweep = rising(read_wrdata(folder / "slope.dat"))
         vod = sweep["v(outp)"] - sweep["v(outn)"]
         slope = (np.interp(45, temperature, vod) - np.interp(30, temperature, vod)) / 15
