@@ -6,7 +6,8 @@
 .include benches/sensing.spice
 .include benches/host.spice
 .param tramp=100u trelease={0.95*tramp+50u}
-.param tran_reltol=1e-4
+* At 1e-4 the transient stopped with a time step too small at tt, 0.85 V and 0 C.
+.param tran_reltol=5e-5
 .csparam vsupply={vdd}
 .csparam tranrel={tran_reltol}
 

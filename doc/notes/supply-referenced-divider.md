@@ -7,8 +7,9 @@ at ff_hot, flat to 1 kHz because the divider passes half the ripple at every fre
 
 Cause: the lower end of the divider was VSS.
 
-Fix: the lower end is VLO, two equal PMOS diodes (40/20 um, four fingers) below VDD, fed by four
-NBIAS units. VG balances at (VDD + VLO)/2, so VDD - VG is one diode VSG and no longer follows
+Fix: the lower end is VLO, two equal PMOS diodes below VDD fed by NBIAS units (first four units
+and 40/20 um diodes, now twelve units and 66/11 um diodes, see Lower divider end settling in
+preset). VG balances at (VDD + VLO)/2, so VDD - VG is one diode VSG and no longer follows
 the supply. The diodes' midpoint is the preset tap. They carry the sink current in preset and in
 run, so VLO does not step at the release, and the tap is as fast as the old string. A PMOS
 cascode with its gate on VLO keeps the source's drain near VG. At ss, 0.75 V and 0 C the diodes
