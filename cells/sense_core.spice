@@ -18,7 +18,7 @@ XMCN PRESETC PRESETB VLO VSS sg13_lv_nmos w=0.3u l=2u ng=1
 * degeneration near 0.1 to 0.2 V at every corner.
 XMR1 MID MID VDD VDD sg13_lv_pmos w=66u l=11u ng=6   ; 730 um2 each for 0.1 mV of mismatch at MID; W/L 6 at three times the unit current of W/L 2 keeps VLO near 0.16 V at tt
 XMR2 VLO VLO MID MID sg13_lv_pmos w=66u l=11u ng=6   ; own n-well on MID, no body effect
-XMLS1 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1   ; twelve bias units, about 360 nA at tt, so VLO and MID settle within the preset
+XMLS1 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1   ; twelve bias units, about 350 nA at tt, so VLO and MID settle within the preset
 XMLS2 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
 XMLS3 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
 XMLS4 VLO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
