@@ -56,7 +56,7 @@ channel: rtl layout $(GATES)
 # measurement and logic tests, then the whole sign-off
 test: unit rtl-test rules signoff
 
-unit:
+unit: rtl model
 	$(PYTHON) -m pytest -q tests
 
 rtl-test:
