@@ -41,3 +41,14 @@ ss_cold, +8.8 mV at ff_hot), so VLO in preset differs from its run value by 3 to
 follows VLO at the release with a ratio of about 0.53 instead of 0.5, which leaves 0.19 mV at VG
 at ss_cold and 0.30 mV at ff_hot, 70 C (the sensing-core bench's `release_error_mv`). That error
 sets the ff_hot start-up time. Feeding the sinks from an unboosted copy of NBIAS would remove it.
+
+With ten mismatch samples at each of tt, ss_cold and ff_hot, the power-up bench settles within
+0.849 ms (ss_cold, sample 2, 0.062 C when DONE rises), and the sensing-core bench's predicted
+VSENSE error at 1 ms reaches 60 uV at ss_cold (22.7 uV at tt, 27.4 uV at ff_hot), where the tap's
+mismatch (up to 0.18 mV from the midpoint) adds to the release error above.
+
+The new netlist also moved two solver failures. The supply-rejection bench's temperature sweep
+failed its first point at 30 C at ss_cold and now runs upwards from 0 C (same slope points, tt
+figure unchanged to 1e-6 C/mV). The power-up transient stopped with a time step too small at tt,
+0.85 V and 0 C at reltol 1e-4 and runs at 5e-5, which solved at every corner, end and sample
+above.
