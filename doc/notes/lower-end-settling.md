@@ -49,6 +49,6 @@ mismatch (up to 0.18 mV from the midpoint) adds to the release error above.
 
 The new netlist also moved two solver failures. The supply-rejection bench's temperature sweep
 failed its first point at 30 C at ss_cold and now runs upwards from 0 C (same slope points, tt
-figure unchanged to 1e-6 C/mV). The power-up transient stopped with a time step too small at tt,
+figure within 2e-6 C/mV of before). The power-up transient stopped with a time step too small at tt,
 0.85 V and 0 C at reltol 1e-4 and runs at 5e-5, which solved at every corner, end and sample
 above.
