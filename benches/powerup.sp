@@ -114,9 +114,10 @@ alterparam stage = 3
 reset
 * Set a charge tolerance of 0.1 fC and trtol 1, because with the defaults the transient stops
 * with 'timestep too small' at a clock edge. An absolute tolerance of 1 fA keeps the sum of
-* about 3,000 transistors' leakage to the operating point's.
+* about 3,000 transistors' leakage to the operating point's. The step is held to 20 ns, because
+* with 250 ns one mismatch sample at tt still stopped at the second clock edge.
 option method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-15 klu
-tran 10n $&logic_stop 0 250n
+tran 10n $&logic_stop 0 20n
 wrdata logic.dat i(vsup) v(clk) v(rst_n) v(done)
 .endc
 .end

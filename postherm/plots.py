@@ -130,6 +130,19 @@ def tracking(runs, output):
     save(fig, output / "tracking.png")
 
 
+def supply_rejection(runs, output):
+    """Output shift per mV of supply ripple against frequency, psrr bench at every corner."""
+    fig, axis = figure()
+    for corner in CORNERS:
+        curve = np.loadtxt(runs / "psrr" / corner / "psrr_curve.csv", delimiter=",", skiprows=1,
+                           ndmin=2)
+        axis.loglog(curve[:, 0], curve[:, 1], label=corner)
+    axis.set_xlabel("supply ripple frequency (Hz)")
+    axis.set_ylabel("output shift (C per mV)")
+    axis.legend()
+    save(fig, output / "supply_rejection.png")
+
+
 def main(argv):
     if len(argv) != 3:
         print(USAGE, file=sys.stderr)
@@ -142,6 +155,7 @@ def main(argv):
     offsets(runs, output)
     model_agreement(runs, output)
     tracking(runs, output)
+    supply_rejection(runs, output)
     return 0
 
 

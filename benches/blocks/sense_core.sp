@@ -70,8 +70,6 @@ alter ITAU dc = 0
 * because a sweep's first point can also fall back to a transient operating point.
 let corner_index = floor($temp + 0.5)
 set temp_index = "$&corner_index"
-let resistance_index = 3*corner_index + 1
-set rs_index = "$&resistance_index"
 dc temp 0 70 1
 let sweep_error_uv = 1e6*(v(vsense)[$temp_index] - $vsense_op)
 if abs(sweep_error_uv) > 20
@@ -90,13 +88,25 @@ echo "vsense_0c_mv = $&vsense_0c_mv"
 echo "vsense_70c_mv = $&vsense_70c_mv"
 
 * output resistance at 30 C
-dc IRS -1n 1n 1n temp 0 70 1
-let rs_ohm = (v(vsense)[92] - v(vsense)[90])/2e-9
+* Two temperature sweeps on KLU with 1 nA drawn and given, because a sweep of the current
+* started from an operating point that fell back at ss, 0.75 V.
+option klu
+alter IRS dc = -1n
+dc temp 0 70 1
+let low_30 = v(vsense)[30]
+let low_corner = v(vsense)[$temp_index]
+set low_30_value = "$&low_30"
+set low_corner_value = "$&low_corner"
+alter IRS dc = 1n
+dc temp 0 70 1
+let rs_ohm = (v(vsense)[30] - $low_30_value)/2e-9
 echo "rs_ohm = $&rs_ohm"
-let sweep_error_uv = 1e6*(v(vsense)[$rs_index] - $vsense_op)
+let sweep_error_uv = 1e6*((v(vsense)[$temp_index] + $low_corner_value)/2 - $vsense_op)
 if abs(sweep_error_uv) > 20
-  echo "Error: the output resistance sweep misses the operating point by $&sweep_error_uv uV"
+  echo "Error: the output resistance sweeps miss the operating point by $&sweep_error_uv uV"
 end
+alter IRS dc = 0
+option noklu
 
 * time constant and gain of the divider node
 ac lin 1 10 10
