@@ -72,6 +72,10 @@ def polynomial_about(x, y, centre, order):
     return np.polynomial.polynomial.polyfit(x - centre, y, order)
 
 
+# test current drawn from and given to VSENSE, one sweep each (A)
+SENSE_TEST_CURRENT = 1e-9
+
+
 def sense_fit(temperature, vsense, centre=TSENSE0):
     """Open-circuit sensing voltage and its slope, curvature and cubic term about centre."""
     if not temperature[0] <= centre <= temperature[-1]:
@@ -107,6 +111,18 @@ def nested_slopes(levels, value, points):
     if not np.all(np.isfinite(result)):
         raise MeasureError("non-finite value in a nested sweep")
     return result
+
+
+def paired_slopes(scale_low, value_low, scale_high, value_high, step):
+    """dValue/dLevel at each point of two sweeps over the same points, one run with the level
+    step/2 below zero and one with it step/2 above."""
+    scale_low, value_low = measure._check_series(scale_low, value_low, "lower sweep")
+    scale_high, value_high = measure._check_series(scale_high, value_high, "upper sweep")
+    if len(scale_low) != len(scale_high) or np.any(np.abs(scale_low - scale_high) > 1e-6):
+        raise MeasureError("the two sweeps do not run over the same points")
+    if not step > 0:
+        raise MeasureError("the level step is not positive")
+    return (value_high - value_low) / step
 
 
 def temperature_law(temperature, value, centre=TSENSE0):
@@ -415,11 +431,13 @@ def fit_sense_core(folder, log, corner):
     fitted["sense_supply"] = supply_sensitivity(scale(supply), column(supply, "v(vsense)"), corner["vdd"])
 
     # source resistance over temperature
-    table = data(folder, "sense_resistance.dat")
-    resistance = nested_slopes(scale(table), column(table, "v(vsense)"), len(temperature))
+    low = data(folder, "sense_resistance_low.dat")
+    high = data(folder, "sense_resistance_high.dat")
+    resistance = paired_slopes(temperatures(low), column(low, "v(vsense)"), temperatures(high),
+                               column(high, "v(vsense)"), SENSE_TEST_CURRENT * 2)
     if np.any(resistance <= 0):
         raise MeasureError("sensing core source resistance is not positive")
-    fitted["rsense0"], fitted["rsense_tc"] = temperature_law(temperature, resistance)
+    fitted["rsense0"], fitted["rsense_tc"] = temperature_law(temperatures(low), resistance)
     return fitted
 
 

@@ -69,6 +69,29 @@ def test_source_resistance_from_a_nested_sweep():
     assert coefficient == pytest.approx(-4e-3, rel=1e-6)
 
 
+def test_source_resistance_from_two_sweeps():
+    # 1 nA drawn in one sweep and given in the other, 230 kOhm falling 0.4 % a degree
+    resistance = 230e3 * (1 - 4e-3 * (TEMPERATURE - 37))
+    open_circuit = 0.19 - 0.7e-3 * TEMPERATURE
+    low = open_circuit - 1e-9 * resistance
+    high = open_circuit + 1e-9 * resistance
+    slopes = model_fit.paired_slopes(TEMPERATURE, low, TEMPERATURE, high, 2e-9)
+    assert slopes == pytest.approx(resistance, rel=1e-6)
+    # the sweeps swapped give the negative resistance, which the fit refuses
+    assert model_fit.paired_slopes(TEMPERATURE, high, TEMPERATURE, low, 2e-9) == \
+        pytest.approx(-resistance, rel=1e-6)
+
+
+def test_two_sweeps_over_other_points_or_a_missing_one_fail():
+    values = np.zeros(len(TEMPERATURE))
+    with pytest.raises(MeasureError):
+        model_fit.paired_slopes(TEMPERATURE, values, TEMPERATURE + 1, values, 2e-9)
+    with pytest.raises(MeasureError):
+        model_fit.paired_slopes(TEMPERATURE, values, TEMPERATURE[:-1], values[:-1], 2e-9)
+    with pytest.raises(MeasureError):
+        model_fit.paired_slopes(TEMPERATURE, values, np.array([]), np.array([]), 2e-9)
+
+
 def test_nested_sweep_with_missing_rows_or_mixed_levels_fails():
     levels = np.tile([-1e-9, 1e-9], 71)
     with pytest.raises(MeasureError):

@@ -88,25 +88,27 @@ echo "vsense_0c_mv = $&vsense_0c_mv"
 echo "vsense_70c_mv = $&vsense_70c_mv"
 
 * output resistance at 30 C
-* Two temperature sweeps on KLU with 1 nA drawn and given, because a sweep of the current
-* started from an operating point that fell back at ss, 0.75 V.
-option klu
+* Two temperature sweeps in 0.5 C steps with 1 nA drawn and given, because a sweep of the
+* current, and 1 C steps, started from or met operating points that fell back at ss_cold.
+let fine_30 = 60
+let fine_corner = 2*$temp_index
+set fine_30_index = "$&fine_30"
+set fine_corner_index = "$&fine_corner"
 alter IRS dc = -1n
-dc temp 0 70 1
-let low_30 = v(vsense)[30]
-let low_corner = v(vsense)[$temp_index]
+dc temp 0 70 0.5
+let low_30 = v(vsense)[$fine_30_index]
+let low_corner = v(vsense)[$fine_corner_index]
 set low_30_value = "$&low_30"
 set low_corner_value = "$&low_corner"
 alter IRS dc = 1n
-dc temp 0 70 1
-let rs_ohm = (v(vsense)[30] - $low_30_value)/2e-9
+dc temp 0 70 0.5
+let rs_ohm = (v(vsense)[$fine_30_index] - $low_30_value)/2e-9
 echo "rs_ohm = $&rs_ohm"
-let sweep_error_uv = 1e6*((v(vsense)[$temp_index] + $low_corner_value)/2 - $vsense_op)
+let sweep_error_uv = 1e6*((v(vsense)[$fine_corner_index] + $low_corner_value)/2 - $vsense_op)
 if abs(sweep_error_uv) > 20
   echo "Error: the output resistance sweeps miss the operating point by $&sweep_error_uv uV"
 end
 alter IRS dc = 0
-option noklu
 
 * time constant and gain of the divider node
 ac lin 1 10 10

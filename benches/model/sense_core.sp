@@ -30,13 +30,20 @@ set above = "$&above"
 * Supply is swept at one temperature, because at ss_cold a temperature sweep 25 mV above the
 * corner's supply failed to converge at one point and fell back to a transient operating point.
 * The stop lies half a step beyond the last point, because the steps add up a rounding error.
-dc temp 0 70 1
+* Temperature steps by 0.5 C, because at 1 C steps a point fell back at ss, 0.85 V.
+dc temp 0 70 0.5
 wrdata sense_temperature.dat v(vsense) v(x1.vg)
 dc VDD $below $above 0.005
 wrdata sense_supply.dat v(vsense) v(x1.vg)
 
-* source resistance from a 1 nA test current either way
-dc ITEST -1n 1n 1n temp 0 70 1
-wrdata sense_resistance.dat v(vsense)
+* source resistance from a 1 nA test current either way, one temperature sweep each on KLU,
+* because a sweep of the current started from an operating point that fell back at ss
+option klu
+alter ITEST dc = -1n
+dc temp 0 70 1
+wrdata sense_resistance_low.dat v(vsense)
+alter ITEST dc = 1n
+dc temp 0 70 1
+wrdata sense_resistance_high.dat v(vsense)
 .endc
 .end
