@@ -106,7 +106,8 @@ def tracking(runs, output):
     """Sampled differential output's error after the ADC's switch closes, at 45 C."""
     fig, axis = figure()
     for corner in CORNERS:
-        names = [f"{corner}_start_0.0_temp_45.0", f"{corner}_temp_45.0"]
+        names = [f"{corner}_start_0_temp_45", f"{corner}_start_0.0_temp_45.0", f"{corner}_temp_45",
+                 f"{corner}_temp_45.0"]
         folders = [runs / "tracking" / name for name in names if (runs / "tracking" / name).is_dir()]
         if not folders:
             raise FileNotFoundError(f"no tracking run at {corner}, 45 C, empty capacitors")

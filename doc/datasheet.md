@@ -2,35 +2,37 @@
 
 Postherm converts tissue temperature into a differential voltage for a host ADC. Its sensing
 voltage VSENSE is the gate voltage of a diode-connected NMOS in weak inversion carrying about
-145 nA, and it falls by about 0.72 mV/C. The PMOS source that feeds the diode has its gate on a
-leakage-balanced MOS-capacitor divider, so it draws no bias current of its own. A gain-of-four
+150 nA, and it falls by about 0.75 mV/C. The PMOS source that feeds the diode has its gate on a
+leakage-balanced MOS-capacitor divider, which draws no current of its own. The divider sits
+between VDD and VLO, two PMOS diode drops below VDD, so the source's gate-source voltage does
+not follow the supply. A gain-of-four
 fully differential amplifier turns VREF - VSENSE into V(OUTP) - V(OUTN), about 2.9 mV/C at
 typical. At power-up the channel trims its amplifier offset with a 5-bit current DAC and a
 comparator, and DONE tells the host when the output is valid.
 
 Unless a row names another run, every figure below comes from the sign-off run
-(`signoff run signoff/postherm.toml`) of 2026-12-25 on commit c0c66fa, in which ota, cmfb and
+(`signoff run signoff/postherm.toml`) of 2026-12-26 on commit 7b5cec1, in which ota, cmfb and
 trim_dac are simulated from their extracted layouts (Magic, capacitance only) and the other blocks
-from their schematic netlists with the kit's junction areas and estimated wire loads. The README's
-results table gives every row with every block as a schematic beside the extracted figure, from
-`make views` on commit d8054bb (`doc/views.md`). The sections Model and Calibration logic name
-their own runs; figures there that come from the Verilog-A model say so.
+from their schematic netlists with the kit's junction areas and estimated wire loads. The sections
+Model and Calibration logic name their own runs; figures there that come from the Verilog-A model
+say so.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 0.75 to 0.85 V |
-| VREF | input | host reference, 0.1875 V in every bench (the typical VSENSE at 37 C), behind the host's own source impedance |
+| VREF | input | host reference, 0.1875 V in every bench (the typical VSENSE at 37 C), behind the host's own source impedance; within 20 mV of its final value when RST_N rises (Host rules) |
 | CLK | input | 32.768 kHz clock |
 | RST_N | input | active low, held low by the host whenever VDD is below 0.75 V; a low level in any phase restarts calibration |
-| OUTP, OUTN | output | differential output into the host ADC's 2 pF sampling capacitor on each pin |
+| OUTP, OUTN | output | differential output into the host ADC's 2 pF sampling capacitor on each pin, behind 1 kOhm; track for at least 200 us (Host rules) |
 | DONE | output | high ten clock cycles after calibration ends, once the output has settled; drives the host's 3 pF |
 
 ## Operation
 
-While RST_N is low, PRESET and CAL are high. PRESET ties the divider node to VDD/2 from a
-reference of two equal PMOS diodes and closes the bias boost; CAL opens the feedback, moves the
+While RST_N is low, PRESET and CAL are high. PRESET ties the divider node to MID, the midpoint
+of the two equal PMOS diodes that hold VLO below VDD, which is the divider's balance point by the
+same symmetry, and closes the bias boost; CAL opens the feedback, moves the
 amplifier input from VSENSE to VREF and shorts the amplifier's inputs. After RST_N rises the logic
 counts clock cycles of 30.5 us:
 
@@ -47,12 +49,56 @@ the code below the zero crossing. HALF moves half a DAC unit from S1N to S1P whe
 ends, which centres the residual on zero, within half an LSB. With the supply ramping in 100 us
 and RST_N released 50 us after the ramp, DONE rises at 0.98 ms.
 
-**Reset rule.** The host must hold RST_N low whenever VDD is below 0.75 V, during a brown-out as
-at power-up, and release it only once VDD is back within 0.75 to 0.85 V. The channel has no supply
-monitor of its own. With RST_N held high through a dip to 0.3 V, DONE rose again at half supply
-with the output 2.6 C (tt) to 57 C (ss_cold) off its operating point (design note Brown-out with
-RST_N held high). With RST_N low through the dip and for 50 us after, the brown-out bench settles
-and raises DONE as at power-up (table below).
+## Host rules
+
+The channel has no supply monitor, no reference monitor and no output buffer of its own, so the
+host must keep four rules. Each is held by a bench whose row stands in the electrical table.
+
+**Supply and reset.** The host must hold RST_N low whenever VDD is below 0.75 V, during a
+brown-out as at power-up, and release it only once VDD is back within 0.75 to 0.85 V. With RST_N
+held high through a dip to 0.3 V, DONE rose again at half supply with the output 2.6 C (tt) to
+57 C (ss_cold) off its operating point (design note Brown-out with RST_N held high). With RST_N
+low through the dip and for 50 us after, the brownout bench settles and raises DONE as at
+power-up.
+
+**Reference.** VREF must be within 20 mV of its final value when RST_N rises, and at its final
+value when calibration ends, 17 clock cycles after RST_N rises and 10 cycles before DONE.
+Calibration trims the amplifier about VREF, and the channel cannot tell a late reference from a
+real one: with VREF arriving 0.5 ms after RST_N rises, calibration ended on a wrong code and DONE
+rose on time with the output 14.9 C (tt) and 4.0 C (ss_cold) off (reference bench,
+`--at vref_delay=500u`). The latest arrival that still gave the ideal code was 140 us after RST_N
+rises at every corner, with a test offset that sets the top bit (the bit lost at 160 us), and a
+VREF held 100 mV off through calibration and stepped back when it ends kept the ideal code at
+every corner (design note Reference arriving after reset). The row vref_rule runs the rule's
+worst case: VREF ramped in 10 us to 20 mV below its final value exactly as RST_N rises, and held
+there until calibration ends.
+
+**ADC tracking.** The ADC's sampling capacitor (2 pF behind 1 kOhm on each output) kicks the
+output when it connects, and the output takes tens of microseconds to recover through the
+amplifier's loop. You must give each sample a tracking window of at least 200 us. The tracking
+bench closes an ideal switch onto an empty 2 pF capacitor, or onto two capacitors left at
+opposite rails by another channel's sample, and reads the sampled differential output against
+its settled value; the channel's own 2 pF load stays on each pin. At 30 and 45 C the sample
+comes within 0.1 C in at most 59 us and within 0.01 C in at most 106 us at the three corners
+(sign-off run); at the supply and temperature ends of the earlier core the worst was 147 us to
+0.01 C, at ss, 0.75 V, 0 C with the capacitors at opposite rails (tracking bench, `--at
+vdd=0.75 --at temp=0 --at start=1,-1`, design-review case R24). With a 200 us window the output
+is back within 0.005 C of its value 1 ms after the switch opens, in time for the next sample
+(row adc_recovery).
+
+![ADC tracking](plots/tracking.png)
+
+**Supply ripple.** The divider that holds the sensing source's gate sits between VDD and a node
+two PMOS diode drops below it, so the source's gate-source voltage does not follow the supply.
+A 20 mV supply step moves the output 0.121 C at tt and 0.105 C at ff_hot (at most
+0.40 C over the supply and temperature ends of tt and 0.115 C over those of ff_hot), and supply
+ripple moves it 0.0060 C/mV at tt and 0.0053 C/mV at ff_hot, flat from 0.1 Hz to about 10 kHz
+(supply and psrr benches). At ss, 0.75 V and 0 C the two diodes need more than the supply, VLO
+rests on VSS and the divider follows half the supply as before: 1.90 C for the step and
+0.108 C/mV. To keep the output within 0.1 C you must therefore hold supply noise and ripple
+below about 15 mV peak at tt and ff and below about 1 mV on slow parts at 0.75 V and 0 C.
+
+![supply rejection](plots/supply_rejection.png)
 
 ## Electrical characteristics
 
@@ -64,81 +110,89 @@ mismatch samples.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| output slope, 30 to 45 C (mV/C) | at least 0.8 (stretch 1.2) | 2.877 | 2.849 | 2.780 | sweep |
-| deviation from the two-point line, 30 to 45 C (C) | at most 0.25 | 0.008 | 0.026 | 0.007 | sweep |
-| deviation from that line, 0 to 70 C (C) | printed | 0.21 | 0.76 | 0.42 | sweep |
-| smallest output-to-rail margin, 0 to 70 C (mV) | printed, planned 100 | 133 | 80 | 74 | sweep |
-| VSENSE at 37 C (mV) | printed | 187.5 | 219.6 | 159.1 | sweep |
-| VSENSE spread at 37 C, sigma of 10 samples (mV) | printed | 2.33 | 2.32 | 2.34 | sweep |
-| diode VTH - VGS, worst of the ends (mV) | at least 50 | 82.6 | 93.8 | 68.3 | sense_core |
-| offset after calibration, 10 samples (mV) | at most 0.5 | 0.275 | 0.302 | 0.356 | calibration |
-| offset before calibration, 10 samples (mV) | printed | 3.22 | 3.35 | 3.06 | calibration |
-| differential phase margin (deg) | at least 55 | 78.0 | 79.6 | 87.3 | stability |
-| common-mode phase margin (deg) | at least 45 | 72.1 | 73.2 | 72.9 | stability |
-| supply ramp to output within 0.1 C (ms) | at most 1.0 | 0.731 | 0.807 | 0.756 | powerup |
-| same, 10 samples (ms) | at most 1.0 | 0.756 | 0.809 | 0.756 | powerup |
-| same, worst of the ends (ms) | at most 1.0 | 0.772 | 0.808 | 0.757 | powerup |
-| output error when DONE rises (C) | at most 0.1 | 0.003 | 0.013 | 0.001 | powerup |
-| same, 10 samples (C) | at most 0.1 | 0.011 | 0.023 | 0.002 | powerup |
-| same, worst of the ends (C) | at most 0.1 | 0.009 | 0.020 | 0.003 | powerup |
-| output settled after a 200 us dip to 0.3 V, from the supply's return (ms) | at most 1.0 | 0.623 | 0.700 | 0.648 | brownout |
-| output error when DONE rises after the dip (C) | at most 0.1 | 0.003 | 0.013 | 0.001 | brownout |
-| self-biased blocks settled, 1 us / 100 us ramp (ms) | at most 1.0 | 0.058 / 0.157 | 0.061 / 0.158 | 0.058 / 0.157 | startup |
-| supply power after calibration (uW) | at most 1.3 at tt | 0.773 | 0.445 | 1.422 | powerup |
-| output noise, 0.1 to 10 Hz (C rms) | at most 0.1 | 0.041 | 0.039 | 0.043 | noise |
-| output shift for a 20 mV supply step (C) | stretch, at most 1 | 1.76 | not run | not run | supply |
-| predicted VSENSE error 1 ms after the ramp starts, 10 samples (uV) | printed | 7.2 | 23.7 | 0.9 | sense_core |
+| output slope, 30 to 45 C (mV/C) | at least 0.8 (stretch 1.2) | 3.007 | 2.943 | 2.847 | sweep |
+| deviation from the two-point line, 30 to 45 C (C) | at most 0.25 | 0.01301 | 0.05537 | 0.005875 | sweep |
+| deviation from that line, 0 to 70 C (C) | printed | 0.3094 | 1.272 | 0.6147 | sweep |
+| smallest output-to-rail margin, 0 to 70 C (mV) | printed, planned 100 | 130.5 | 65.6 | 60.82 | sweep |
+| VSENSE at 37 C (mV) | printed | 187.5 | 226.7 | 152.7 | sweep |
+| VSENSE spread at 37 C, sigma of 10 samples (mV) | printed | 4.507 | 4.507 | 4.521 | sweep |
+| diode VTH - VGS, worst of the ends (mV) | at least 50 | 84.57 | 91.04 | 74.19 | sense_core |
+| offset after calibration, 10 samples (mV) | at most 0.5 | 0.2747 | 0.3022 | 0.3564 | calibration |
+| offset before calibration, 10 samples (mV) | printed | 3.225 | 3.348 | 3.063 | calibration |
+| differential phase margin (deg) | at least 55 | 77.97 | 81.49 | 92.07 | stability |
+| common-mode phase margin (deg) | at least 45 | 72.18 | 73.76 | 73.99 | stability |
+| supply ramp to output within 0.1 C (ms) | at most 1.0 | 0.7299 | 0.8072 | 0.7584 | powerup |
+| same, 10 samples (ms) | at most 1.0 | 0.7531 | 0.849 | 0.7594 | powerup |
+| same, worst of the ends (ms) | at most 1.0 | 0.7777 | 0.8102 | 0.7584 | powerup |
+| output error when DONE rises (C) | at most 0.1 | 0.00688 | 0.02086 | 0.02559 | powerup |
+| same, 10 samples (C) | at most 0.1 | 0.03369 | 0.06174 | 0.03691 | powerup |
+| same, worst of the ends (C) | at most 0.1 | 0.02985 | 0.02657 | 0.02559 | powerup |
+| output settled after a 200 us dip to 0.3 V, from the supply's return (ms) | at most 1.0 | 0.6222 | 0.6995 | 0.6508 | brownout |
+| output error when DONE rises after the dip (C) | at most 0.1 | 0.00687 | 0.02086 | 0.02562 | brownout |
+| self-biased blocks settled, 1 us / 100 us ramp (ms) | at most 1.0 | 0.06101 / 0.1605 | 0.06318 / 0.1587 | 0.468 / 0.5675 | startup |
+| supply power after calibration, logic included (uW) | at most 1.3 at tt | 1.053 | 0.5471 | 2.374 | powerup |
+| logic supply current in reset, in the power figure (nA) | printed | 35.71 | 11.44 | 673.7 | powerup |
+| output noise, 0.1 to 10 Hz (C rms) | at most 0.1 | 0.04062 | 0.03796 | 0.04226 | noise |
+| output shift for a 20 mV supply step (C) | stretch at tt, at most 1 | 0.1207 | 1.904 | 0.1047 | supply |
+| same, worst of the ends (C) | printed | 0.4037 | 1.904 | 0.1149 | supply |
+| output shift per mV of supply ripple at 0.1 Hz / 1 kHz (C/mV) | printed | 0.006006 / 0.006107 | 0.1077 / 0.1078 | 0.005254 / 0.005324 | psrr |
+| ADC tracking to 0.1 C, worst of 30 and 45 C and three start charges (us) | printed | 44.64 | 59.35 | 51.53 | tracking |
+| ADC tracking to 0.01 C, same (us) | printed | 104.6 | 106.1 | 80.53 | tracking |
+| output 1 ms after the sampling switch opens (C) | at most 0.1 | 0.00398 | 0.003884 | 0.004355 | tracking |
+| output error when DONE rises, VREF 20 mV low as RST_N rises (C) | at most 0.1 | 0.009147 | 0.0198 | 0.02701 | reference |
+| predicted VSENSE error 1 ms after the ramp starts, 10 samples (uV) | printed | 23.33 | 60.2 | 25.41 | sense_core |
 
-The power figure is the transistors' supply current after calibration (0.749 uW at tt) plus an
-estimate of 30 nA for the logic, because the co-simulated logic draws no supply current (the
-section Calibration logic says why the routed netlist's own figure is not in it yet). The limit holds at tt, the
-one corner at which the specification sets it; at ff_hot (0.85 V, 70 C) the channel takes
-1.42 uW. Noise is a `.noise` estimate in the sensing configuration, referred to temperature by the
-slope, because ngspice's devices are silent in a transient. The offset is |V(OUTP) - V(OUTN)| / 5,
-referred to the amplifier input, with the channel input held at VREF through 0.25 MOhm in place of
-the sensing core.
+The power figure is the transistors' supply current after calibration plus the routed logic's
+current in reset at 32.768 kHz, both from the same power-up run (section Calibration logic). The
+limit holds at tt, the one corner at which the specification sets it; at ff_hot (0.85 V, 70 C)
+the logic's leakage alone is about 0.57 uW. Noise is a `.noise` estimate in the sensing
+configuration, referred to temperature by the slope, because ngspice's devices are silent in a
+transient. The offset is |V(OUTP) - V(OUTN)| / 5, referred to the amplifier input, with the
+channel input held at VREF through 0.25 MOhm in place of the sensing core.
 
-The supply-step row misses its stretch bound: the divider follows VDD, so a 20 mV step moves the
-output by 1.76 C at tt, read 3.5 ms after the step. A supply-referenced divider is later work.
+The supply-step row meets its stretch bound at tt. At ss, 0.75 V and 0 C (the ss_cold corner
+itself) the two diodes that hold VLO need more than the supply, VLO rests on VSS and the divider
+works between VDD and VSS as before, so the shift there is about the old design's.
 
 ### Schematic against extracted
 
-The main rows with every block as a schematic (sch.) and with ota, cmfb and trim_dac extracted
-(extr.), worst of samples and ends where the row has them (`doc/views.md`, commit d8054bb, and
-the sign-off run above):
-
-| figure | tt sch. | tt extr. | ss_cold sch. | ss_cold extr. | ff_hot sch. | ff_hot extr. |
-|---|---|---|---|---|---|---|
-| output slope (mV/C) | 2.878 | 2.877 | 2.848 | 2.849 | 2.780 | 2.780 |
-| offset after calibration (mV) | 0.276 | 0.275 | 0.256 | 0.302 | 0.396 | 0.356 |
-| differential phase margin (deg) | 78.4 | 78.0 | 80.0 | 79.6 | 87.4 | 87.3 |
-| power-up, 10 samples (ms) | 0.757 | 0.756 | 0.809 | 0.809 | 0.756 | 0.756 |
-| output error when DONE rises, ends (C) | 0.009 | 0.009 | 0.031 | 0.020 | 0.003 | 0.003 |
-| output noise (C rms) | 0.041 | 0.041 | 0.039 | 0.039 | 0.043 | 0.043 |
-
-The drawn blocks add little: the slope moves by 0.001 mV/C and the phase margins by under 1
-degree. The offset samples are other draws on the two netlists (README, Results).
+`doc/views.md` (commit d8054bb) holds every row with every block as a schematic beside the
+extracted figures for the earlier sensing core, whose divider ran from VDD to VSS. There the
+drawn blocks moved the slope by 0.001 mV/C and the phase margins by under 1 degree. That record
+was not run again on the supply-referenced core.
 
 ### Sensing core tolerances
+
+The sensing core draws 606 nA at tt from VDD: 143 nA in the source and diode and the rest
+in the VLO branch, whose two diodes (66/11 um) and twelve NBIAS sink units hold VLO
+two VSG below VDD and present the preset tap at their midpoint. Over the supply and temperature
+ends of the three corners, the sensing-core bench (`signoff sim signoff/postherm.toml sense_core
+--corner tt,ss_cold,ff_hot --samples 0 --at vdd=0.75,0.85 --at temp=0,70`, schematic) prints a
+degeneration of 97 to 161 mV across the source's resistor, VLO from 27 mV (ss, 0.75 V, 0 C,
+where the diodes need more than the supply) to 319 mV, dVSENSE/dVDD of 0.0041 to 0.0075 at tt
+and ff_hot and 0.011 to 0.037 at ss, and a divider time constant of 0.69 to 4.40 ms.
 
 The kit's mismatch models vary threshold, mobility and size only. Two effects that they leave out
 decide the divider's balance at the level the power-up needs, so the sensing-core bench takes
 both as parameters and prints the balance error per unit: a junction leakage from the lower
-units' well on VG to the substrate, 0.005 mV/pA (ff_hot, 70 C) to 0.16 mV/pA (ss_cold, 0.75 V,
-0 C), and a gate-current mismatch between the upper and lower units, 0.20 to 0.51 mV per percent.
-At ss_cold, 0.75 V and 0 C, where the divider settles slowest (3.75 ms), the bench's release error
-of 0.16 mV leaves 23.9 uV at VSENSE at 1 ms against an allowance of about 40 uV (0.1 C of
-output); from these sensitivities the remaining allowance is about 0.7 pA of well leakage or
-0.5 % of gate-current mismatch. This budget is worked from the printed sensitivities and was not
-run as such.
+units' well on VG to the substrate, 0.022 mV/pA (ff_hot, 70 C) to 0.22 mV/pA (ss_cold, 0.75 V,
+0 C), and a gate-current mismatch between the upper and lower units, 0.20 to 0.29 mV per
+percent. At ss_cold, 0.75 V and 0 C, where the divider settles slowest (4.40 ms), the bench's
+release error of 0.19 mV leaves 34.6 uV at VSENSE at 1 ms against an allowance of about 40 uV
+(0.1 C of output); from these sensitivities the remaining allowance is about 0.1 pA of well
+leakage or 0.1 % of gate-current mismatch there. The release error comes mostly from the bias
+boost, which moves NBIAS and so VLO by 3 to 10 mV between preset and run; feeding the sinks from
+an unboosted copy of NBIAS would remove it (design note Lower divider end settling). This budget
+is worked from the printed sensitivities and was not run as such.
 
 ### Output range
 
-The outputs carry VSENSE's spread across process corners, because VREF is a fixed host voltage:
-over 0 to 70 C an output comes within 74 mV of a rail at ff_hot and 80 mV at ss_cold, and in the
-supply ends within 62 mV (ss, 0.85 V) and 64 mV (ff, 0.75 V), from the sweep bench in `make ends`
-(`doc/ends.md`). The plan budgeted 100 mV. The slope and linearity rows are met there; a host that trims VREF per part
-(for example to VSENSE at 37 C) keeps the outputs centred.
+The outputs carry VSENSE's spread across process corners, because VREF is a fixed host voltage.
+Over 0 to 70 C at the three corners an output comes within 65.6
+mV of a rail at ss_cold and 60.82 mV at ff_hot (sweep bench). The
+plan budgeted 100 mV. The supply ends were recorded only for the earlier core (`doc/ends.md`,
+62 mV at ss, 0.85 V). The slope and linearity rows are met there; a host that trims VREF per
+part (for example to VSENSE at 37 C) keeps the outputs centred.
 
 ## Model
 
@@ -171,22 +225,20 @@ sensing slope, rsense and the gain, not from a fit of the output. The bench also
 from VSENSE to the outputs that the fitted R1, R2 and gain0 give, which must be four within 5 %
 (row closed_loop_gain).
 
-Fitted parameters at each corner, from the `model` bench in the sign-off run of 2026-12-25 on
-commit c0c66fa (ota, cmfb and trim_dac extracted, the other blocks as schematics), except the two
-comparator time constants, which come from `signoff sim signoff/postherm.toml model --corner
-tt,ss_cold,ff_hot` after the decision times moved to 1 and 10 mV of overdrive (same blocks; every
-other parameter was unchanged in that run). tsense0 is 37 C, vsupply0 the corner's supply, the
+Fitted parameters at each corner, from the `model` bench run on its own on commit 441350c
+(`signoff sim signoff/postherm.toml model --corner tt,ss_cold,ff_hot`, ota, cmfb and trim_dac
+extracted, the other blocks as schematics). tsense0 is 37 C, vsupply0 the corner's supply, the
 swing limit 0.1 V and the latch's input scale cmp_width 0.1 V; these four are set, not fitted.
 
 | parameter | meaning | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| vsense0 | sensing voltage at 37 C | mV | 187.48 | 220.19 | 158.80 |
-| sense_slope | sensing slope at 37 C | mV/C | -0.7306 | -0.7307 | -0.7058 |
-| sense_curvature | square term | uV/C^2 | -0.087 | -0.212 | -0.014 |
-| sense_cubic | cube term | nV/C^3 | 0.423 | 0.835 | 0.908 |
-| sense_supply | supply sensitivity | mV/V | 65.4 | 95.0 | 52.9 |
-| rsense0 | rsense at 37 C | kOhm | 230.2 | 388.4 | 138.6 |
-| rsense_tc | rsense temperature coefficient | %/C | -0.415 | -0.602 | -0.304 |
+| vsense0 | sensing voltage at 37 C | mV | 187.53 | 227.25 | 152.24 |
+| sense_slope | sensing slope at 37 C | mV/C | -0.7632 | -0.7523 | -0.7253 |
+| sense_curvature | square term | uV/C^2 | -0.139 | -0.490 | -0.063 |
+| sense_cubic | cube term | nV/C^3 | 0.665 | 1.233 | 1.579 |
+| sense_supply | supply sensitivity | mV/V | 4.7 | 68.6 | 3.9 |
+| rsense0 | rsense at 37 C | kOhm | 229.5 | 312.4 | 166.9 |
+| rsense_tc | rsense temperature coefficient | %/C | -0.313 | -0.462 | -0.318 |
 | r1 | R1 with its switch | MOhm | 10.016 | 12.541 | 7.511 |
 | r2 | R2 with its switch | MOhm | 40.053 | 50.069 | 30.040 |
 | resistor_tc | resistor temperature coefficient | %/C | -0.2317 | -0.2317 | -0.2317 |
@@ -198,32 +250,39 @@ swing limit 0.1 V and the latch's input scale cmp_width 0.1 V; these four are se
 | half_step | HALF step | mV | 0.3117 | 0.3155 | 0.3149 |
 | trim_tc | trim step temperature coefficient | %/C | 0.220 | 0.218 | 0.234 |
 | offset_tc | offset drift | uV/C | -0.337 | -0.340 | -0.354 |
-| compression2 | square compression | mV/V^2 | 0.043 | 0.790 | -4.511 |
-| compression3 | cube compression | mV/V^3 | 0.407 | 3.796 | 46.742 |
+| compression2 | square compression | mV/V^2 | 0.067 | 0.888 | -7.374 |
+| compression3 | cube compression | mV/V^3 | 0.583 | 4.168 | 61.034 |
 | ocm_offset | output common mode from VREF | mV | -1.51 | 7.03 | -10.54 |
 | cmp_threshold | comparator threshold | mV | -0.1452 | -0.0946 | -0.1653 |
 | cmp_tau | latch regeneration time constant | ns | 0.447 | 1.450 | 0.235 |
-| cmp_latch_tau | output latch time constant | ns | 14.81 | 22.59 | 9.01 |
-| idd0 | supply current at 37 C | uA | 0.9361 | 0.7114 | 1.3745 |
-| idd_tc | supply current temperature coefficient | %/C | 0.556 | 0.565 | 0.563 |
+| cmp_latch_tau | output latch time constant | ns | 14.81 | 22.59 | 9.00 |
+| idd0 | supply current at 37 C | uA | 1.2798 | 0.9459 | 1.7996 |
+| idd_tc | supply current temperature coefficient | %/C | 0.510 | 0.651 | 0.516 |
 
 The model against the transistors in the same runs:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| transistors' slope, 30 to 45 C (mV/C) | 2.8774 | 2.8489 | 2.7804 |
-| model's slope, 30 to 45 C (mV/C) | 2.8754 | 2.8516 | 2.7696 |
-| slope error (%), at most 5 | 0.071 | 0.096 | 0.387 |
+| transistors' slope, 30 to 45 C (mV/C) | 3.0070 | 2.9427 | 2.8466 |
+| model's slope, 30 to 45 C (mV/C) | 3.0035 | 2.9497 | 2.8299 |
+| slope error (%), at most 5 | 0.117 | 0.238 | 0.589 |
 | gain from VSENSE to the outputs, 3.8 to 4.2 | 3.9834 | 3.9792 | 3.9778 |
-| trim span from the fit (mV) | 9.405 | 8.773 | 10.063 |
+| trim span from the fit (mV) | 9.405 | 8.773 | 10.064 |
 | trim span of the transistors in the same run (mV) | 9.387 | 8.754 | 10.027 |
-| model's deviation from the two-point line, 30 to 45 C (C) | 0.0080 | 0.0204 | 0.0079 |
-| transistors' deviation, 30 to 45 C (C) | 0.0083 | 0.0263 | 0.0066 |
-| model's deviation, 0 to 70 C (C) | 0.221 | 0.550 | 0.235 |
-| transistors' deviation, 0 to 70 C (C) | 0.206 | 0.758 | 0.419 |
+| model's deviation from the two-point line, 30 to 45 C (C) | 0.0107 | 0.0393 | 0.0096 |
+| transistors' deviation, 30 to 45 C (C) | 0.0130 | 0.0554 | 0.0059 |
+| model's deviation, 0 to 70 C (C) | 0.303 | 1.031 | 0.310 |
+| transistors' deviation, 0 to 70 C (C) | 0.309 | 1.272 | 0.615 |
+
+At the supply and temperature ends of each corner the model bench meets both rows too, worst
+slope error 0.59 % (ff_hot at 0.75 V) and gain 3.977 to 3.986 (`--at vdd=0.75,0.85` and
+`--at temp=0,70`, same commit). The sign-off run on commit 7b5cec1, whose sensing-core deck
+took its source resistance from a nested current sweep, gave slope errors of 0.112, 0.233 and
+0.591 %.
 
 The 0 to 70 C transfer at 0.1 C steps and 1,000 calibrations at each corner run outside CI on
-the fitted model (`make model-records`, `doc/model_records.md`).
+the fitted model (`make model-records`, `doc/model_records.md`). Those records were made on
+commit c0c66fa, with the model fitted to the earlier sensing core, and were not run again.
 
 | figure (model, commit c0c66fa) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -256,7 +315,7 @@ register and a thermometer decoder. It is checked in three ways.
   (residual within half an LSB, the end code beyond the span), that DONE rises once with the
   output within 0.1 C of its final value, that no logic line and no captured CMP sits between 20
   and 80 % of VDD at a capture edge, and that the disturbed runs end on their nominal code.
-  In the sign-off run on commit c0c66fa it made 108 runs and 1650 checks with 0 failures.
+  In the sign-off run on commit 7b5cec1 it made 108 runs and 1650 checks with 0 failures.
   The planted fault `tests/faults/capture_on_strobe_edge.patch`, which takes each decision on
   the edge that raises STROBE, ends every run on code 31 and is caught.
 - The Icarus reset test (`tests/rtl/reset_test.sv`) fails on any unknown output after reset.
@@ -275,7 +334,7 @@ register and a thermometer decoder. It is checked in three ways.
 | hold uncertainty in the SDC (ns) | 0.6 |
 | routing, DRC and antenna violations | 0 |
 
-These come from the `flow` bench in the sign-off run on commit c0c66fa; the flow takes about a
+These come from the `flow` bench in the sign-off run on commit 7b5cec1; the flow takes about a
 minute on two threads.
 
 The kit's Liberty stops at 1.08 V and the logic runs at 0.75 to 0.85 V, where its delays are
@@ -290,15 +349,27 @@ density) are printed apart and not counted, because a 78 um block cannot meet a 
 density on its own. LVS is not run on the logic, because the flow's `make lvs` fails as
 installed.
 
-The logic's supply current is not yet in the power figure, which still adds an estimate of 30 nA.
-`make logic-supply` simulates the routed netlist in the kit's standard-cell SPICE
-(`benches/logic_supply.sp`, netlist written by `postherm/gate_netlist.py`) in the reset and run
-states, but one corner's transient takes over a quarter of an hour and stopped with "timestep
-too small" in some of the runs made so far. One run at tt (0.8 V, 37 C), the deck with `trtol=1`
-added, reached DONE at 0.93 ms and drew 36.5 nA in reset and 37.4 nA after DONE with the clock
-running; with that figure in place of the estimate the power at tt would be 0.779 uW rather than
-0.773 uW. Holding the code in latches and gating the sequencer's supply after DONE would remove
-most of the logic's leakage, which grows steeply at ff and 70 C; it is not built.
+The logic's supply current comes from the flow's routed netlist, written as SPICE of the kit's
+standard cells by `postherm/gate_netlist.py` (no routing parasitics), with the line drivers as
+its load. Every power-up run simulates it alone in reset at its own corner, sample and end: its
+leakage with the clock stopped, then its charge over two cycles of a 1 MHz clock with 20 ns
+edges. The current at 32.768 kHz is the leakage plus the charge per cycle times 32,768 Hz, and
+the power figure adds the supply times that current. The logic is static CMOS, so its charge per
+cycle does not depend on the clock rate. The whole sequence (reset, calibration to DONE and run)
+runs outside CI in the `logic_supply` bench (`make logic-supply`, about 16 minutes a corner),
+from which the table comes (commits 2d1c367 and e92bab0 of the logic's branch, the same netlist).
+
+| corner | leakage, reset / run (nA) | charge per cycle, reset / calibration / run (fC) | reset (nA) | calibration (nA) | run (nA) |
+|---|---|---|---|---|---|
+| tt, 0.8 V, 37 C | 23.87 / 26.32 | 358.5 / 622.6 / 357.2 | 35.6 | 46.7 | 38.0 |
+| ss_cold, 0.75 V, 0 C | 0.63 / 2.36 | 326.8 / 562.7 / 326.2 | 11.3 | 20.8 | 13.0 |
+| ff_hot, 0.85 V, 70 C | 659.3 / 690.5 | 440.8 / 742.5 / 439.8 | 673.7 | 714.8 | 704.9 |
+
+After calibration the logic sits in its run state, which draws 2.4 nA (tt) to 31 nA (ff_hot)
+more than the reset state that the power-up run simulates; the power figure at tt would be
+about 0.002 uW higher with it. This gap stays open in `signoff/pending`. Holding the code in
+latches and gating the sequencer's supply after DONE would remove most of the logic's leakage,
+which grows steeply at ff and 70 C; it is not built.
 
 ## Curves
 
@@ -331,12 +402,13 @@ The fitted model's V(OUTP) - V(OUTN) less the transistors', model bench at each 
 ## Blocks
 
 Currents come from the block benches on the schematics at tt (`python3 -m postherm.blocks BENCH
-tt`, run on the tree of commit dcafa1d); the OTA and CMFB figure is the ota_loop bench's 791 nA
+tt`, run on the tree of commit dcafa1d), except sense_core's, which comes from its own bench
+(`signoff sim signoff/postherm.toml sense_core --corner tt --at vdd=0.8 --at temp=37`); the OTA and CMFB figure is the ota_loop bench's 791 nA
 split by design.
 
 | block | function | current at tt |
 |---|---|---|
-| sense_core | NMOS diode (2.5/0.5 um) in weak inversion, degenerated PMOS source (80/0.25 um over 1.4 MOhm), symmetric PMOS-capacitor divider (2400 um2 a side) preset to VDD/2 from two equal PMOS diodes, switch compensation, MOS supply filter | 145 nA |
+| sense_core | NMOS diode (2.5/0.5 um) in weak inversion, degenerated PMOS source (80/0.25 um over 0.88 MOhm) with a PMOS cascode on VLO, symmetric PMOS-capacitor divider (2400 um2 a side) between VDD and VLO, VLO two equal PMOS diodes (66/11 um) below VDD fed by twelve NBIAS units, whose midpoint presets the divider, switch compensation, MOS supply filter | 606 nA (143 nA in the source and diode) |
 | bias | PTAT loop in weak inversion, 8:1 NMOS units of 0.5/8 um and 3.5 MOhm of rhigh, a VSG/R share in the NBIAS diode, capacitor-kicked start-up, NBIAS boost switched at its sources during preset | 58 nA |
 | ota | PMOS input pair (20/2 um) in its own well, fixed NMOS loads of 1.67 units and CMFB loads at S1P and S1N, NMOS second stage in weak inversion, 1 pF Miller capacitors | 160 + 2 x 240 nA |
 | cmfb | 20 MOhm averaging arms bypassed by 0.5 pF, PMOS error pair, mirrored into the first-stage loads | 80 nA |
@@ -385,27 +457,28 @@ ota and 0.35 um in trim_dac.
 
 Outside CI, `make crossings` runs each block's shortest bench at sf, fs, ss_cold, ff at 0.75 V
 and 70 C, ss_cold with fast passives and ff_hot with slow passives, and the channel's sweep and
-power-up at sf and fs (`doc/crossings.md`, commit dcafa1d, blocks as schematics, channel with
-ota, cmfb and trim_dac extracted). No run failed. The sensing core's predicted VSENSE error 1 ms
-after the ramp is at most 26.7 uV (0.039 C, ss_cold with fast passives). The least VDS - VDSsat of
-a current source is 2.4 mV (the NBIAS diode at ff_hot with slow passives); every other source
-keeps at least 11 mV. At sf and fs the channel's slope is 2.894 and 2.846 mV/C, its deviation from
-the two-point line 0.009 and 0.007 C, power-up 0.764 ms at both, and the output is 0.0022 and
-0.0045 C off when DONE rises. `make ends` runs every channel bench at 0.75 and 0.85 V and 0 and
-70 C at each corner (`doc/ends.md`): all 108 runs solve.
+power-up at sf and fs, and `make ends` runs every channel bench at 0.75 and 0.85 V and 0 and
+70 C at each corner. Both records (`doc/crossings.md`, commit dcafa1d, and `doc/ends.md`) were
+made on the earlier sensing core, whose divider ran from VDD to VSS, and were not run again on
+the supply-referenced core. On that core no crossing run failed and all 108 ends runs solved.
+On the current core the sign-off run itself covers the ends of the power-up, start-up,
+sensing-core, supply and reference rows (table above), and the sensing-core bench solves at all
+twelve ends with no fallback.
 
 ## Limitations
 
 - The sensing core, bias, feedback, calibration switches, comparator and drivers are not drawn;
   their figures are the schematic's.
-- The logic's supply current in the power figure is an estimate of 30 nA (Calibration logic).
-- The model bench stops at one supply end, ss_cold at 0.85 V, where its sensing-core sweeps do
-  not solve; it meets its rows at the three corners, at 0 and 70 C at every corner and at the
-  other five supply ends (design note Block runs for the model fit).
+- The power figure takes the logic's current in its reset state; the run state draws a few nA more
+  (Calibration logic).
 - The model has no divider settling, so the logic bench's check of DONE against the settled output
   only exercises the amplifier's pole. The power-up bench checks it on the transistors.
 - At ff_hot, 0.1 mV from the 01000 transition on the code-7 side with a single-ended test
   current, calibration keeps code 8 (residual 0.42 mV, within the 0.5 mV limit); see the design
   review's R3.
 - The output-to-rail margin falls below the planned 100 mV at ss_cold and ff_hot (Output range).
+- At ss, 0.75 V and 0 C the VLO diodes need more than the supply, and the supply rejection there
+  is the earlier core's (Host rules).
+- The output noise meets its row but not the 0.033 C rms aim of a 3-sigma band of 0.1 C.
+- The schematic view, crossing and ends records are of the earlier sensing core.
 - `signoff/pending` lists each open item with its best figure.

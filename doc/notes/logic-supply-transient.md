@@ -18,6 +18,10 @@ depend on the clock rate, with the clock stopped before and after the pulses to 
 state's leakage. The transient uses gear, reltol 1e-3, trtol 1, a charge tolerance of 0.1 fC, an
 absolute tolerance of 1 fA and KLU. The clock, reset and CMP pins carry 50 fF of pin and wire
 capacitance. The whole sequence (`benches/logic_supply.sp`) holds the step to 20 ns. The power-up
-bench's short reset run (two cycles) keeps the 250 ns step, and it ran at tt, ss_cold and ff_hot
-and at their supply and temperature ends. The current at 32.768 kHz is the leakage plus the
+bench's short reset run (two cycles) first kept the 250 ns step, and ran at tt, ss_cold and
+ff_hot and at their supply and temperature ends, but in the first sign-off run with ten mismatch
+samples it stopped with a time step too small at the second clock edge in one sample at tt. The
+same run alone, with the same seed, stopped the same way; with the step held to 20 ns it ran, as
+did seven other seeds, with the same current to 0.01 %, so the reset run holds the step to 20 ns
+too (about 10 % more time). The current at 32.768 kHz is the leakage plus the
 charge per cycle times 32,768 Hz.

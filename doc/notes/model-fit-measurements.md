@@ -22,4 +22,11 @@ At the supply and temperature ends two more runs failed.
   holds it at one level after calibration.
 - At ss_cold and 0.85 V the sensing-core deck's temperature sweeps fall back to transient
   operating points at some points. Running them on KLU solved that end but broke ss_cold at
-  0.75 V, so the change was not kept and the end is listed as open.
+  0.75 V. With the supply-referenced core the open-circuit sweep still fell back at one point
+  there, and the nested sweep of the 1 nA test current at its first point. The open-circuit sweep
+  now steps by 0.5 C on the sparse solver, and the source resistance comes from two temperature
+  sweeps on KLU, one with 1 nA drawn and one with 1 nA given. In scratch copies of the deck all
+  eight of tt, ff and ss at 0.75 and 0.85 V and 0 and 70 C solved with no fallback, and the model
+  bench met its rows at the three corners and at every supply and temperature end
+  (`signoff sim signoff/postherm.toml model --corner tt,ss_cold,ff_hot --at vdd=0.75,0.85`, and
+  the same with `--at temp=0,70`), worst slope error 0.59 % (ff_hot, 0.75 V).

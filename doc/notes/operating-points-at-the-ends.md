@@ -38,3 +38,12 @@ transient operating point. At 0 V every node of the channel sits at 0 V, so the 
 supply ramps from zero (power-up, calibration and brown-out) now start their transient from that
 state (`tran ... uic`) and solve no operating point there. The same ss_cold samples then ran
 with no fallback (`signoff sim signoff/postherm.toml powerup --corner ss_cold --samples 2`).
+
+With the divider's lower end on VLO, the sensing-core bench's sweep of a 1 nA test current over
+temperature, which gives the core's output resistance at 30 C, started from an operating point
+that fell back at ss, 0.75 V (0 and 70 C). Two temperature sweeps in 1 C steps on KLU, one with
+1 nA drawn from VSENSE and one with 1 nA given, solved at the twelve ends but fell back in one
+of ten mismatch samples at ss_cold. The two sweeps now step by 0.5 C on the sparse solver, and
+their mean at the corner's own temperature is checked against the operating point within 20 uV.
+No sweep fell back in the 42 runs of the three corners' ten samples and twelve ends
+(`signoff sim signoff/postherm.toml sense_core --corner tt,ss_cold,ff_hot --samples 10`).
