@@ -24,9 +24,14 @@ def link_logic_image(folder, root=ROOT):
 
     ngspice lowers the case of a .model line, strings included, so an absolute path in d_cosim's
     sim_args breaks in any checkout whose path holds a capital letter."""
-    image = Path(root) / LOGIC_IMAGE
+    return link_image(Path(root) / LOGIC_IMAGE, folder)
+
+
+def link_image(image, folder):
+    """Link one image into folder under its lower-case file name, and return that name."""
+    image = Path(image)
     if not image.is_file():
-        raise SpiceError(f"{LOGIC_IMAGE} is missing: run make rtl")
+        raise SpiceError(f"logic image {image} is missing: run make rtl")
     name = image.name.lower()
     link = Path(folder) / name
     if link.is_symlink() or link.exists():
@@ -38,15 +43,7 @@ def link_logic_image(folder, root=ROOT):
 def localize_images(text, folder):
     """The deck with every d_cosim image linked into folder and named by its lower-case file name."""
     def local(match):
-        image = Path(match.group(1))
-        if not image.is_file():
-            raise SpiceError(f"logic image {image} is missing: run make rtl")
-        name = image.name.lower()
-        link = Path(folder) / name
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(image.resolve())
-        return match.group(0).replace(match.group(1), name)
+        return match.group(0).replace(match.group(1), link_image(match.group(1), folder))
     return SIM_ARGS.sub(local, text)
 
 
