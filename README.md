@@ -41,7 +41,7 @@ of them. The model rows come from the `model` bench run on its own on commit 441
 sensing-core deck changed (`signoff sim signoff/postherm.toml model --corner tt,ss_cold,ff_hot`,
 the model fitted at each corner). The logic bench runs around the model, and the flow's slack is
 at the kit's Liberty corners (1.08 V, 125 C and 1.32 V, -40 C). Commit 441350c changed no
-circuit, only the two sensing-core decks' output-resistance sweeps. The datasheet
+circuit, only how the sensing-core bench and the model fit's sensing-core deck sweep. The datasheet
 (`doc/datasheet.md`) gives more figures, the host rules and the curves.
 
 | row | limit | tt | ss_cold | ff_hot |
