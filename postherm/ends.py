@@ -32,7 +32,18 @@ def bench_lines(stdout, benches):
         bench, _, where = head.partition(" ")
         if not separator or bench not in benches or not where:
             continue
-        values = dict(item.split("=", 1) for item in figures.split(", ") if "=" in item)
+        values = {}
+        for item in figures.split(", "):
+            name, equals, value = item.partition("=")
+            try:
+                float(value)
+            except ValueError:
+                values = {}
+                break
+            if not equals or not name.isidentifier():
+                values = {}
+                break
+            values[name] = value
         runs[(bench, where)] = values or None
     return runs
 
@@ -87,9 +98,17 @@ def main(argv):
         shown = ", ".join(f"{name} {value}" for name, value in list((figures or {}).items())[:3])
         lines.append(f"| {bench} | {where} | {'yes' if solved else 'no'} | {fell} | "
                      f"{shown or 'no figures'} |")
-    lines += ["", f"{len(runs) - unsolved} of {len(runs)} runs solved.", ""]
+    # runs whose folder exists but whose line signoff sim never printed
+    seen = {run_folder(ROOT / FOLDER, bench, where) for bench, where in runs}
+    silent = [folder for bench in BENCHES for folder in sorted((ROOT / FOLDER / "spec" / bench).glob("*"))
+              if folder.is_dir() and folder not in seen]
+    for folder in silent:
+        lines.append(f"| {folder.parent.name} | {folder.name} | no | {fallbacks(folder)} | no line printed |")
+    unsolved += len(silent)
+    total = len(runs) + len(silent)
+    lines += ["", f"{total - unsolved} of {total} runs solved.", ""]
     (ROOT / argv[1]).write_text("\n".join(lines))
-    print(f"wrote {argv[1]}, {unsolved} of {len(runs)} runs unsolved")
+    print(f"wrote {argv[1]}, {unsolved} of {total} runs unsolved")
     return 1 if unsolved else 0
 
 

@@ -20,6 +20,12 @@ def test_a_run_with_an_error_has_no_figures():
     assert runs == {("noise", "tt temp=0.0 vdd=0.75"): None}
 
 
+def test_a_simulator_error_with_numbers_in_it_has_no_figures():
+    line = ("brownout tt temp=0.0 vdd=0.85: ngspice: doAnalyses: TRAN:  Timestep too small; "
+            "time = 0.000480084, timestep = 1.25e-18: cause unrecorded.\n")
+    assert bench_lines(line, {"brownout"}) == {("brownout", "tt temp=0.0 vdd=0.85"): None}
+
+
 def test_other_lines_and_benches_are_left_out():
     assert bench_lines("stability tt temp=0.0 vdd=0.75: pm_dm_deg=78\n", BENCHES) == {}
     assert bench_lines("row noise, met: 0.04 C rms\n", BENCHES) == {}

@@ -77,7 +77,10 @@ circuit, only how the sensing-core bench and the model fit's sensing-core deck s
 
 The same rows with every block as a schematic (`make views`, `doc/views.md`) and the crossing and
 ends records (`doc/crossings.md`, `doc/ends.md`) were made on earlier commits, before the sensing
-core's divider moved from VSS to VLO, and were not run again on this design.
+core's divider moved from VSS to VLO. `make ends` ran again on commit da5310f and found two runs
+that do not solve, the stability bench at ss, 0.85 V, 0 C and the brown-out bench at tt, 0.85 V,
+0 C; both stand in `signoff/pending`. Its record was not kept, because the runner then took one
+error line for figures (fixed since, not run again), so `doc/ends.md` is still the earlier core's.
 
 The three drawn blocks each pass their own configuration (`signoff run signoff/ota.toml`,
 `cmfb.toml`, `trim_dac.toml`) with `SIGNOFF PASS`: zero DRC errors, an LVS match and one row from
@@ -88,7 +91,7 @@ corner, sample and end that it runs, the stretch supply-step row is met at tt (0
 1 C), the model follows the transistors' slope within 0.59 %, and the four planted faults (no
 preset switch, a feedback segment left out, the comparator captured on the strobe's own edge,
 and a DAC gate line without its via in trim_dac's own configuration) are caught. Three items of
-the project's own stay open in `signoff/pending`: the power figure adds the logic's current in
+the project's own stay open in `signoff/pending`, besides the two unsolved ends above: the power figure adds the logic's current in
 its reset state, 2.4 nA below its run state at tt; one transition case of R3 keeps the code
 above the ideal one (within the offset limit); and the output noise, 0.041 C rms at tt, meets
 its row but not the 0.033 C rms aim.

@@ -463,7 +463,10 @@ made on the earlier sensing core, whose divider ran from VDD to VSS, and were no
 the supply-referenced core. On that core no crossing run failed and all 108 ends runs solved.
 On the current core the sign-off run itself covers the ends of the power-up, start-up,
 sensing-core, supply and reference rows (table above), and the sensing-core bench solves at all
-twelve ends with no fallback.
+twelve ends with no fallback. `make ends` on commit da5310f found two channel runs that do not
+solve: the stability bench's operating point at ss, 0.85 V, 0 C falls back, and the brown-out
+transient at tt, 0.85 V, 0 C stops with a time step too small. Both are open in
+`signoff/pending`; that run's record was not kept (README, Results).
 
 ## Limitations
 
@@ -480,5 +483,7 @@ twelve ends with no fallback.
 - At ss, 0.75 V and 0 C the VLO diodes need more than the supply, and the supply rejection there
   is the earlier core's (Host rules).
 - The output noise meets its row but not the 0.033 C rms aim of a 3-sigma band of 0.1 C.
-- The schematic view, crossing and ends records are of the earlier sensing core.
+- The schematic view, crossing and ends records are of the earlier sensing core; on the current
+  core the stability bench at ss, 0.85 V, 0 C and the brown-out bench at tt, 0.85 V, 0 C do not
+  solve (`signoff/pending`).
 - `signoff/pending` lists each open item with its best figure.

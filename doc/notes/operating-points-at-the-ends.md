@@ -47,3 +47,11 @@ of ten mismatch samples at ss_cold. The two sweeps now step by 0.5 C on the spar
 their mean at the corner's own temperature is checked against the operating point within 20 uV.
 No sweep fell back in the 42 runs of the three corners' ten samples and twelve ends
 (`signoff sim signoff/postherm.toml sense_core --corner tt,ss_cold,ff_hot --samples 10`).
+
+`make ends` on the supply-referenced core (commit da5310f) solved 166 of its 168 runs. Two did
+not: the stability bench's operating point at ss, 0.85 V, 0 C fell back to a transient one, so
+no phase margin was measured there, and the brown-out transient at tt, 0.85 V, 0 C stopped with
+a time step too small 0.48 ms into the run. Neither has been worked on yet; both stand in
+`signoff/pending`. The runner had counted the second as solved, because it read the error line's
+"time = ..." as a figure; it now takes a line as figures only when every item is a name and a
+number, and counts a run folder with no line as unsolved.
