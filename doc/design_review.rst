@@ -60,8 +60,9 @@ finding stands in ``signoff/pending``.
        01000) ff_hot keeps code 8 on the code-7 side (residual 0.42 mV, within the 0.5 mV limit),
        because half that current shifts the first stage's common mode; listed in
        ``signoff/pending`` (design note Calibration decision after a large residual at ff_hot).
-       These review runs were made on the earlier core; no fix of the case has been tried since,
-       and the runs were not repeated on the supply-referenced core.
+       No fix of the case has been tried since. These runs hold the channel's input at VREF
+       through a resistor in place of the sensing core, so the core's change does not reach
+       them; the failing case, run again on commit d8b1535, kept code 8 with 0.423 mV.
    * - R4
      - With SW_SHORT closed, (VSENSE - VREF)/2R1 flows through it and the search trims in its IR
        drop.
