@@ -337,6 +337,7 @@ def startup(folder):
 
 
 def supply(folder):
+    """Settled output shift after the supply step, from the last 20 us of the run."""
     temperature, data = rising(measure.read_wrdata(folder / "slope.dat"))
     check_common_mode(data, "slope")
     slope, _ = measure.slope_and_nonlinearity(

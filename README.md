@@ -63,7 +63,7 @@ circuit, only how the sensing-core bench and the model fit's sensing-core deck s
 | diode below threshold, worst end (mV) | at least 50 | 84.57 | 91.04 | 74.19 |
 | supply power at 0.8 V, routed logic included (uW) | at most 1.3 at tt | 1.053 |  |   |
 | output noise, 0.1 to 10 Hz, `.noise` estimate (C rms) | at most 0.1 | 0.04062 | 0.03796 | 0.04226 |
-| output shift for a 20 mV supply step (C) | stretch at tt, at most 1 | 0.1207 | 1.904 | 0.1047 |
+| output shift for a 20 mV supply step, settled 3.5 ms after it (C) | stretch at tt, at most 1 | 0.1207 | 1.904 | 0.1047 |
 | same, supply and temperature ends (C) | printed | 0.4037 | 1.904 | 0.1149 |
 | ADC tracking to 0.01 C, worst case (us) | printed | 104.6 | 106.1 | 80.53 |
 | output 1 ms after the ADC's sample (C) | at most 0.1 | 0.00398 | 0.003884 | 0.004355 |
@@ -87,14 +87,15 @@ The three drawn blocks each pass their own configuration (`signoff run signoff/o
 the block bench with the block extracted (datasheet, Layout).
 
 `signoff run signoff/postherm.toml` ends in `SIGNOFF PASS`: every binding row is met at every
-corner, sample and end that it runs, the stretch supply-step row is met at tt (0.121 C against
-1 C), the model follows the transistors' slope within 0.59 %, and the four planted faults (no
-preset switch, a feedback segment left out, the comparator captured on the strobe's own edge,
-and a DAC gate line without its via in trim_dac's own configuration) are caught. Three items of
-the project's own stay open in `signoff/pending`, besides the two unsolved ends above: the power figure adds the logic's current in
-its reset state, 2.4 nA below its run state at tt; one transition case of R3 keeps the code
-above the ideal one (within the offset limit); and the output noise, 0.041 C rms at tt, meets
-its row but not the 0.033 C rms aim.
+corner, sample and end that it runs, the stretch supply-step row is met at tt (0.121 C settled
+against 1 C; the output passes 0.143 C before it settles, datasheet, Host rules), the model follows
+the transistors' slope within 0.59 %, and the four planted faults (no preset switch, a feedback
+segment left out, the comparator captured on the strobe's own edge, and a DAC gate line without its
+via in trim_dac's own configuration) are caught. Three items of the project's own stay open in
+`signoff/pending`, besides the two unsolved ends above: the power figure adds the logic's current
+in its reset state, 2.4 nA below its run state at tt; one transition case of R3 keeps the code
+above the ideal one (within the offset limit); and the output noise, 0.041 C rms at tt, meets its
+row but not the 0.033 C rms aim.
 
 ## Running it
 

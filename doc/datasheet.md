@@ -88,15 +88,45 @@ is back within 0.005 C of its value 1 ms after the switch opens, in time for the
 
 ![ADC tracking](plots/tracking.png)
 
-**Supply ripple.** The divider that holds the sensing source's gate sits between VDD and a node
-two PMOS diode drops below it, so the source's gate-source voltage does not follow the supply.
-A 20 mV supply step moves the output 0.121 C at tt and 0.105 C at ff_hot (at most
-0.40 C over the supply and temperature ends of tt and 0.115 C over those of ff_hot), and supply
-ripple moves it 0.0060 C/mV at tt and 0.0053 C/mV at ff_hot, flat from 0.1 Hz to about 10 kHz
-(supply and psrr benches). At ss, 0.75 V and 0 C the two diodes need more than the supply, VLO
-rests on VSS and the divider follows half the supply as before: 1.90 C for the step and
-0.108 C/mV. To keep the output within 0.1 C you must therefore hold supply noise and ripple
-below about 15 mV peak at tt and ff and below about 1 mV on slow parts at 0.75 V and 0 C.
+**Supply ripple.** The divider that holds the sensing source's gate sits between VDD and a node two
+PMOS diode drops below it, so the source's gate-source voltage does not follow the supply. The
+output's shift per mV of supply ripple is not flat: from its low-frequency value it rises to a peak
+between 8 and 20 kHz, 7 % higher at ss_cold, 15 % at ff_hot, 26 % at tt and up to 42 % at the ends,
+and falls above it (plot below). At ss, 0.75 V and 0 C the two diodes need more than the supply,
+VLO rests on VSS and the divider follows half the supply as the earlier core's did.
+
+| corner | at 0.1 Hz (C/mV) | peak (C/mV) | peak at (kHz) | ripple or step for 0.1 C (mV) |
+|---|---|---|---|---|
+| tt | 0.0060 | 0.0076 | 12.6 | 13 |
+| ss_cold | 0.108 | 0.116 | 7.9 | 0.86 |
+| ff_hot | 0.0053 | 0.0060 | 15.8 | 16 |
+| worst end of tt (0.75 V, 0 C) | 0.026 | 0.029 | 10 | 3.4 |
+| worst end of ss (0.75 V, 0 C, as ss_cold) | 0.108 | 0.116 | 7.9 | 0.86 |
+| worst end of ff (0.75 V, 0 C) | 0.0059 | 0.0084 | 20 | 11.9 |
+
+These come from the psrr bench (`.ac` from VDD to the differential output at code 16, ten points a
+decade from 0.1 Hz to 100 kHz, schematic with ota, cmfb and trim_dac extracted) run on its own on
+commit d4e41f4: `signoff sim signoff/postherm.toml psrr --corner tt,ss_cold,ff_hot`, and the same
+with `--at vdd=0.75,0.85 --at temp=0,70` for the ends. Its 0.1 Hz and 1 kHz figures at the three
+corners are the sign-off run's. The peak is the largest point of that grid; the higher of the two
+points beside it lies within 4 % of it at every corner and end, so the curve is broad there. The
+last column is 0.1 C over the peak, rounded down.
+
+To keep the output within 0.1 C, hold supply ripple at any frequency, and supply steps, below
+the last column's level for the parts and conditions you use: 13 mV at tt and 16 mV at ff_hot,
+but 3.4 mV on typical parts at 0.75 V and 0 C and 0.86 mV on slow parts at 0.75 V and 0 C.
+
+A 20 mV supply step moves the output 0.121 C at tt and 0.105 C at ff_hot (at most 0.40 C over the
+supply and temperature ends of tt and 0.115 C over those of ff_hot) and 1.90 C at ss_cold. These
+are settled shifts, read 3.5 ms after the step (supply bench). The output overshoots them before
+the divider settles, about 20 to 50 us after the step: it reached 0.143 C at tt, 2.11 C at ss_cold
+and 0.120 C at ff_hot, and at most 0.465 C, 2.11 C and 0.149 C over the ends of tt, ss and ff.
+These largest shifts were read from the supply bench's waveforms (largest distance from the value
+before the step), run on commit d4e41f4 with `signoff sim signoff/postherm.toml psrr supply
+--corner tt,ss_cold,ff_hot`, which runs the supply bench at the corners and the ends; no row prints
+them. Per mV of step they lie below the peak of the ripple curve at the same corner or end, but for
+ff at 0.75 V and 70 C, 0.3 % above it (0.0066 C/mV); the table's levels, taken at each corner's
+worst end, hold for steps at every end.
 
 ![supply rejection](plots/supply_rejection.png)
 
@@ -133,7 +163,7 @@ mismatch samples.
 | supply power after calibration, logic included (uW) | at most 1.3 at tt | 1.053 | 0.5471 | 2.374 | powerup |
 | logic supply current in reset, in the power figure (nA) | printed | 35.71 | 11.44 | 673.7 | powerup |
 | output noise, 0.1 to 10 Hz (C rms) | at most 0.1 | 0.04062 | 0.03796 | 0.04226 | noise |
-| output shift for a 20 mV supply step (C) | stretch at tt, at most 1 | 0.1207 | 1.904 | 0.1047 | supply |
+| output shift for a 20 mV supply step, settled 3.5 ms after it (C) | stretch at tt, at most 1 | 0.1207 | 1.904 | 0.1047 | supply |
 | same, worst of the ends (C) | printed | 0.4037 | 1.904 | 0.1149 | supply |
 | output shift per mV of supply ripple at 0.1 Hz / 1 kHz (C/mV) | printed | 0.006006 / 0.006107 | 0.1077 / 0.1078 | 0.005254 / 0.005324 | psrr |
 | ADC tracking to 0.1 C, worst of 30 and 45 C and three start charges (us) | printed | 44.64 | 59.35 | 51.53 | tracking |
