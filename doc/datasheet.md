@@ -108,9 +108,10 @@ These come from the psrr bench (`.ac` from VDD to the differential output at cod
 decade from 0.1 Hz to 100 kHz, schematic with ota, cmfb and trim_dac extracted) run on its own on
 commit d4e41f4: `signoff sim signoff/postherm.toml psrr --corner tt,ss_cold,ff_hot`, and the same
 with `--at vdd=0.75,0.85 --at temp=0,70` for the ends. Its 0.1 Hz and 1 kHz figures at the three
-corners are the sign-off run's. The peak is the largest point of that grid; the higher of the two
-points beside it lies within 4 % of it at every corner and end, so the curve is broad there. The
-last column is 0.1 C over the peak, rounded down.
+corners are the sign-off run's, and the psrr bench of the CI sign-off run on commit 78f2aee printed
+the same peaks and frequencies at the three corners. The peak is the largest point of that grid;
+the higher of the two points beside it lies within 4 % of it at every corner and end, so the curve
+is broad there. The last column is 0.1 C over the peak, rounded down.
 
 To keep the output within 0.1 C, hold supply ripple at any frequency, and supply steps, below
 the last column's level for the parts and conditions you use: 13 mV at tt and 16 mV at ff_hot,
