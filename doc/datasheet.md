@@ -95,7 +95,7 @@ between 8 and 20 kHz, 7 % higher at ss_cold, 15 % at ff_hot, 26 % at tt and up t
 and falls above it (plot below). At ss, 0.75 V and 0 C the two diodes need more than the supply,
 VLO rests on VSS and the divider follows half the supply as the earlier core's did.
 
-| corner | at 0.1 Hz (C/mV) | peak (C/mV) | peak at (kHz) | ripple or step for 0.1 C (mV) |
+| corner or end | at 0.1 Hz (C/mV) | peak (C/mV) | peak at (kHz) | ripple or step for 0.1 C (mV) |
 |---|---|---|---|---|
 | tt | 0.0060 | 0.0076 | 12.6 | 13 |
 | ss_cold | 0.108 | 0.116 | 7.9 | 0.86 |
